@@ -1,0 +1,68 @@
+# =============================================================================
+# ngspice_run.py: shared plumbing of the command benches
+# =============================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PROJECT_NETLISTS = ["build/netlist/*.spice", "spice/sram_row_decoder.spice", "spice/sram_rows.spice", "build/ctrl/sram_ctrl.spice"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    path = Path(value)
+    if name != "SIGNOFF_DIR" and not path.is_file():
+        raise BenchError(f"{name} names no file: {path}")
+    return path
+
+
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def project_includes(netlist_text, wanted):
+    """Project netlists that define the wanted subcircuits the signoff netlist lacks."""
+    have = defined_subcircuits(netlist_text)
+    lines = []
+    for pattern in PROJECT_NETLISTS:
+        for path in sorted(ROOT.glob(pattern)):
+            names = defined_subcircuits(path.read_text())
+            if names & have:
+                continue
+            if names:
+                lines.append(f'.include "{path}"')
+                have |= names
+    if missing := [name for name in wanted if name.lower() not in have]:
+        raise BenchError(f"no netlist defines {', '.join(missing)}; run make first")
+    return lines
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Run one deck in batch mode on one thread; any ngspice error stops the bench."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {minutes} minutes on {deck}") from None
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
+                        r"could not find|undefined parameter", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    return log

@@ -1,0 +1,118 @@
+# =============================================================================
+# sequence.py: cycle plans of the whole-macro benches
+# =============================================================================
+"""Each plan is a list of cycles on a fixed 10 ns grid of rising clock edges.
+
+A cycle holds the inputs that are set up for its rising edge (they change at
+the previous falling edge), whether the clock pulses at that edge, and for a
+read the word that dout must show 0.5 ns before the next rising edge.
+"""
+
+import dataclasses
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 20.0
+POWER_DOWN_CYCLES = 100
+
+
+@dataclasses.dataclass
+class Cycle:
+    ce: int = 0
+    we: int = 0
+    addr: int = 0
+    din: int = 0
+    clock: bool = True
+    expect: int | None = None
+    group: str = ""
+
+
+@dataclasses.dataclass
+class Plan:
+    name: str
+    cycles: list
+    wake_falls: list = dataclasses.field(default_factory=list)   # ns
+    wake_rises: list = dataclasses.field(default_factory=list)   # ns
+    stop_ns: float = 0.0
+
+    def edge(self, index):
+        return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def checkerboard(address, inverse=False):
+    word = 0x5555 if address % 2 == 0 else 0xAAAA
+    return word ^ 0xFFFF if inverse else word
+
+
+def unique_word(address):
+    """Every address gets its own word, so two addresses that share a row show."""
+    nibble = address & 0xF
+    return (nibble << 12) | ((~nibble & 0xF) << 8) | (nibble << 4) | (~nibble & 0xF)
+
+
+def writes(words, group):
+    return [Cycle(ce=1, we=1, addr=address, din=word, group=group) for address, word in enumerate(words)]
+
+
+def reads(words, group, addresses=None):
+    addresses = range(len(words)) if addresses is None else addresses
+    return [Cycle(ce=1, we=0, addr=address, expect=word, group=group) for address, word in zip(addresses, words)]
+
+
+def power_down(plan, high_phase):
+    """Idle edge, wake low for 1 us with the clock stopped, then one more idle edge.
+
+    wake rises 2 ns after an edge (high phase) or 6 ns after it (low phase).
+    In the low-phase case the first edge after wake carries no access, because
+    reset release may fall on it.
+    """
+    cycles = plan.cycles
+    cycles.append(Cycle())
+    entry = len(cycles) - 1
+    plan.wake_falls.append(plan.edge(entry) + 2.0)
+    for _ in range(POWER_DOWN_CYCLES - 2):
+        cycles.append(Cycle(clock=False))
+    cycles.append(Cycle())
+    cycles.append(Cycle())
+    last = len(cycles) - 1
+    plan.wake_rises.append(plan.edge(last) + (2.0 if high_phase else 6.0))
+    if not high_phase:
+        cycles.append(Cycle())
+
+
+def macro_rw():
+    plan = Plan("macro_rw", [Cycle(), Cycle()])
+    plan.cycles += writes([checkerboard(a) for a in range(16)], "")
+    plan.cycles += reads([checkerboard(a) for a in range(16)], "errors")
+    plan.cycles += writes([unique_word(a) for a in range(16)], "")
+    power_down(plan, high_phase=True)
+    plan.cycles += reads([unique_word(a) for a in range(16)], "retention")
+    power_down(plan, high_phase=False)
+    plan.cycles += reads([unique_word(0)], "retention")
+    plan.cycles += writes([checkerboard(a, inverse=True) for a in range(16)], "")
+    plan.cycles += reads([checkerboard(a, inverse=True) for a in range(16)], "errors")
+    plan.cycles.append(Cycle())
+    plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
+    return plan
+
+
+def macro_power():
+    plan = Plan("macro_power", [Cycle(), Cycle()])
+    for address in range(8):
+        word = unique_word(address)
+        plan.cycles += writes([word], "")
+        plan.cycles += [Cycle(ce=1, we=0, addr=address, expect=word, group="power")]
+    plan.cycles.append(Cycle())
+    plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
+    return plan
+
+
+def macro_leakage():
+    """Power-down straight from the initial state, which holds the checkerboard."""
+    plan = Plan("macro_leakage", [Cycle()])
+    plan.wake_falls.append(plan.edge(0) + 2.0)
+    plan.cycles.append(Cycle(clock=False))
+    plan.stop_ns = 4000.0
+    return plan
+
+
+PLANS = {"macro_rw": macro_rw, "macro_power": macro_power, "macro_leakage": macro_leakage}

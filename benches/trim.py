@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim.py: sense-enable trim search on the far-row read path
+# =============================================================================
+"""Run through signoff as a command bench with cell = sram_column.
+
+One transient reads the far row (row 0) with each trim code in turn, a 1 and
+then a 0, on a read path whose every stage drives its real next stage: the
+controller, strobes, sense delay, decoder and drivers as in the macro, the
+column, and for the other 15 bits the cells, precharge, write drivers and
+sense amplifiers that load the wordline, pre_n, we_p and sae. The smallest
+code whose split reaches 100 mV is chosen, and the access time at that code
+is printed with it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro_post  # noqa: E402
+import ngspice_run  # noqa: E402
+import search  # noqa: E402
+import sequence  # noqa: E402
+import stimulus  # noqa: E402
+
+CODES = [0, 1, 2, 3]
+SPLIT_MIN_MV = 100.0
+LOAD_COLUMNS = 15
+NS = 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Plan
+# -----------------------------------------------------------------------------
+def plan():
+    """Per code: an idle edge that takes the new trim, then write 1, read, write 0, read."""
+    cycles, trims = [sequence.Cycle(), sequence.Cycle()], [CODES[0], CODES[0]]
+    for code in CODES:
+        cycles += [sequence.Cycle(), sequence.Cycle(ce=1, we=1, din=1), sequence.Cycle(ce=1, expect=1, group=f"code{code}"),
+                   sequence.Cycle(ce=1, we=1, din=0), sequence.Cycle(ce=1, expect=0, group=f"code{code}")]
+        trims += [code] * 5
+    cycles.append(sequence.Cycle())
+    trims.append(CODES[-1])
+    result = sequence.Plan("trim", cycles)
+    result.stop_ns = result.edge(len(cycles) - 1) + 1.0
+    return result, trims
+
+
+def pin_waves(read_plan, trims):
+    pins = {"clk": (0, []), "ce": (0, []), "we": (0, []), "din0": (0, []), "rst_n": (0, [(5.0, 1)]),
+            "trim1": ((trims[0] >> 1) & 1, []), "trim0": (trims[0] & 1, [])}
+    for index, cycle in enumerate(read_plan.cycles):
+        edge = read_plan.edge(index)
+        setup = edge - sequence.PERIOD_NS / 2
+        pins["ce"][1].append((setup, cycle.ce))
+        pins["we"][1].append((setup, cycle.we))
+        pins["din0"][1].append((setup, cycle.din & 1))
+        pins["trim1"][1].append((setup, (trims[index] >> 1) & 1))
+        pins["trim0"][1].append((setup, trims[index] & 1))
+        pins["clk"][1].extend([(edge, 1), (edge + sequence.PERIOD_NS / 2, 0)])
+    return pins
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def deck(read_plan, trims, header, netlist):
+    wordlines = " ".join(f"wl{row}" for row in range(16))
+    lines = ["trim: far-row read path at every sense-enable code",
+             f'.include "{header}"', f'.include "{netlist}"', f".include {ngspice_run.KIT_CELLS}"]
+    lines += ngspice_run.project_includes(Path(netlist).read_text(),
+                                          ["sram_ctrl", "sram_rows", "sram_strobes", "sram_se_delay", "sram_dout",
+                                           "sram_power_ctrl", "sram_header", "sram_decap", "sram_bitcell",
+                                           "sram_precharge", "sram_write_driver", "sram_sense_amp"])
+    lines += ["",
+              "* supplies through 1 ohm",
+              "vsupply   vdd_source  0 {vdd}", "rsupply   vdd_source  vdd  1",
+              "vsupply_l vddl_source 0 {vdd}", "rsupply_l vddl_source vddl 1",
+              "vbench    vbench      0 {vdd}",
+              "vwake_source wake_source 0 {vdd}",
+              "", "* inputs through kit buffers",
+              "xbuffer_wake wake wake_source vbench 0 sg13g2_buf_1",
+              "vzero_source zero_source 0 0",
+              "xbuffer_zero zero zero_source vbench 0 sg13g2_buf_1"]
+    for pin, (start, changes) in pin_waves(read_plan, trims).items():
+        cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
+        lines += [f"v{pin}_source {pin}_source 0 {stimulus.pwl(changes, start)}",
+                  f"xbuffer_{pin} {pin} {pin}_source vbench 0 {cell}"]
+    din = " ".join(["zero"] * 15 + ["din0"])
+    din_q = " ".join(f"din_q{bit}" for bit in range(15, -1, -1))
+    lines += ["", "* power control and rails",
+              "xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd 0 sram_power_ctrl"]
+    lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(3)]
+    lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(2)]
+    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(7)]
+    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(3)]
+    lines += ["", "* controller, strobes and rows",
+              f"xctrl clk ce we zero zero zero zero {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
+              f"+ {din_q} row_go wr_go rd_go ready_core vvc 0 sram_ctrl",
+              "xstrobes row_go wr_go rd_go pre_n row_en_n we_p se_go vvp 0 sram_strobes",
+              "xsense_delay se_go trim1 trim0 sae vvp 0 sram_se_delay",
+              "xwire_pre pre_n    0 cparasitic c=10f",
+              "xwire_we  we_p     0 cparasitic c=10f",
+              "xwire_sae sae      0 cparasitic c=10f",
+              "xwire_row row_en_n 0 cparasitic c=8f",
+              f"xrows addr_q3 addr_q2 addr_q1 addr_q0 row_en_n clamp_on {wordlines} vvp 0 sram_rows",
+              "", "* the measured column, bit 0",
+              f"xcolumn {wordlines} pre_n we_p din_q0 sae rst_core_n dq0 bl blb vdd vvp 0 sram_column",
+              "xdout dq0 hold dout0 vvp 0 sram_dout",
+              "cload_dout0 dout0 0 10f",
+              "", "* loads of the other 15 bits on the far wordline and the strobes"]
+    for k in range(1, LOAD_COLUMNS + 1):
+        lines += [f"xload_cell{k}  lbl{k} lblb{k} wl0 vdd 0 sram_bitcell",
+                  f"xload_pre{k}   lbl{k} lblb{k} pre_n vvp sram_precharge",
+                  f"xload_write{k} lbl{k} lblb{k} din_q{k} we_p vvp 0 sram_write_driver",
+                  f"xload_sense{k} lbl{k} lblb{k} sae lq{k} lqb{k} vvp 0 sram_sense_amp",
+                  f"xload_wire{k}a lbl{k}  0 cparasitic c=4f",
+                  f"xload_wire{k}b lblb{k} 0 cparasitic c=4f"]
+    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae)"
+    lines += ["", f".save {saved}",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 20p {read_plan.stop_ns:g}n 0 0.5n",
+              f"wrdata trim.dat {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def read_figures(table, read_plan, index, vdd):
+    """Split at sae 50% in mV (signed so that a right read is positive) and access time in ns."""
+    cycle = read_plan.cycles[index]
+    edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
+    fire = macro_post.first_crossing(table, "sae", vdd / 2, True, edge, stop, "sae")
+    high, low = ("bl", "blb") if cycle.expect else ("blb", "bl")
+    split = (macro_post.value_at(table, high, fire) - macro_post.value_at(table, low, fire)) * 1000
+    clock = macro_post.first_crossing(table, "clk", vdd / 2, True, edge - 0.5 * NS, edge + 0.5 * NS, "clk")
+    level, rising = (0.9 * vdd, True) if cycle.expect else (0.1 * vdd, False)
+    settled = macro_post.first_crossing(table, "dout0", level, rising, edge, stop, "dout0")
+    return split, (settled - clock) / NS
+
+
+def code_figures(table, read_plan, vdd):
+    """For each code the worse split and the slower access of its two reads."""
+    result = {}
+    for code in CODES:
+        reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.group == f"code{code}"]
+        if len(reads) != 2:
+            raise macro_post.MeasureError(f"code {code} has {len(reads)} reads, not 2")
+        pairs = [read_figures(table, read_plan, index, vdd) for index in reads]
+        result[code] = (min(split for split, _ in pairs), max(access for _, access in pairs))
+    return result
+
+
+def choose(figures):
+    """The smallest code that reaches the split; where none does, the longest code, which then fails its row."""
+    try:
+        code, _ = search.trim(CODES, lambda code: figures[code][0], SPLIT_MIN_MV)
+    except search.SearchError:
+        code = CODES[-1]
+    return code
+
+
+def main():
+    try:
+        header = ngspice_run.environment_path("SIGNOFF_HEADER")
+        netlist = ngspice_run.environment_path("SIGNOFF_NETLIST")
+        folder = ngspice_run.environment_path("SIGNOFF_DIR")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        read_plan, trims = plan()
+        ngspice_run.run(deck(read_plan, trims, header, netlist), folder, "trim", minutes=40)
+        figures = code_figures(macro_post.read_table(folder / "trim.dat"), read_plan, vdd)
+    except (ngspice_run.BenchError, macro_post.MeasureError, KeyError, ValueError) as error:
+        raise SystemExit(f"trim.py: error: {error}") from None
+    code = choose(figures)
+    for each in CODES:
+        print(f"split_code{each}_mv = {figures[each][0]:.4g}")
+        print(f"access_code{each}_ns = {figures[each][1]:.4g}")
+    print(f"trim_code = {code}")
+    print(f"split_mv = {figures[code][0]:.4g}")
+    print(f"access_ns = {figures[code][1]:.4g}")
+
+
+if __name__ == "__main__":
+    main()

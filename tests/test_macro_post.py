@@ -1,0 +1,216 @@
+# =============================================================================
+# test_macro_post.py: known-answer tests of the whole-macro figures
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import macro_post  # noqa: E402
+import sequence  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+STEP_NS = 0.01
+
+
+def grid(stop_ns):
+    return numpy.arange(0, stop_ns + STEP_NS / 2, STEP_NS) * NS
+
+
+def steps(times, start, changes):
+    """A logic wave: start level, then (time in ns, level) jumps over 20 ps."""
+    values = numpy.full(times.shape, float(start))
+    for time, level in sorted(changes):
+        ramp = numpy.clip((times / NS - time) / 0.02, 0, 1)
+        values = values + (level - values) * ramp * (times / NS >= time)
+    return values
+
+
+def read_plan(words):
+    plan = sequence.Plan("test", [sequence.Cycle()])
+    plan.cycles += sequence.reads(words, "errors")
+    plan.cycles.append(sequence.Cycle())
+    return plan
+
+
+def dout_table(plan, delay_ns=1.0, flips=(), stop_ns=None):
+    stop_ns = stop_ns or plan.edge(len(plan.cycles))
+    times = grid(stop_ns)
+    table = {"time": times}
+    for bit in range(16):
+        changes = []
+        for index, cycle in enumerate(plan.cycles):
+            if cycle.expect is not None:
+                level = (cycle.expect >> bit) & 1
+                if (index, bit) in flips:
+                    level = 1 - level
+                changes.append((plan.edge(index) + delay_ns, VDD * level))
+        table[f"v(dout{bit})"] = steps(times, 0, changes)
+    return table
+
+
+# -----------------------------------------------------------------------------
+# Read errors
+# -----------------------------------------------------------------------------
+def test_clean_reads_have_no_error():
+    plan = read_plan([0x5555, 0xAAAA, 0x0F0F])
+    assert macro_post.read_errors(dout_table(plan), plan, "errors", VDD) == 0
+
+
+def test_each_wrong_bit_counts_once():
+    plan = read_plan([0x5555, 0xAAAA, 0x0F0F])
+    table = dout_table(plan, flips={(1, 0), (2, 7), (3, 15)})
+    assert macro_post.read_errors(table, plan, "errors", VDD) == 3
+
+
+def test_data_too_late_counts_as_error():
+    plan = read_plan([0xFFFF])
+    table = dout_table(plan, delay_ns=9.8)
+    assert macro_post.read_errors(table, plan, "errors", VDD) == 16
+
+
+def test_a_read_past_the_record_counts_every_bit():
+    plan = read_plan([0x5555, 0xAAAA])
+    table = dout_table(plan, stop_ns=plan.edge(2) + 1)
+    assert macro_post.read_errors(table, plan, "errors", VDD) == 16
+
+
+def test_missing_column_fails():
+    plan = read_plan([0x5555])
+    table = dout_table(plan)
+    del table["v(dout3)"]
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.read_errors(table, plan, "errors", VDD)
+
+
+# -----------------------------------------------------------------------------
+# Wake and release
+# -----------------------------------------------------------------------------
+def wake_plan(rises):
+    plan = sequence.Plan("test", [sequence.Cycle()])
+    for rise in rises:
+        plan.wake_falls.append(rise - 50)
+        plan.wake_rises.append(rise)
+    return plan
+
+
+def test_wake_time_known_answer():
+    plan = read_plan([0x0001, 0x0002])
+    plan.wake_rises, plan.wake_falls = [plan.edge(0) + 2.0], [plan.edge(0) - 5.0]
+    table = dout_table(plan, delay_ns=1.5)
+    table["v(wake)"] = steps(table["time"], VDD, [(plan.wake_falls[0], 0), (plan.wake_rises[0], VDD)])
+    figure = macro_post.wake_ns(table, plan, VDD)
+    assert figure == pytest.approx(10 - 2 + 1.5 + 0.02 * 0.9 - 0.01, abs=0.03)
+
+
+def test_release_takes_the_later_wake_in_either_order():
+    for delays in ((3.0, 5.0), (5.0, 3.0)):
+        plan = wake_plan([100.0, 300.0])
+        times = grid(400)
+        table = {"time": times}
+        table["v(wake)"] = steps(times, VDD, [(50, 0), (100, VDD), (250, 0), (300, VDD)])
+        table["v(xdut.rst_core_n)"] = steps(times, VDD, [(50, 0), (100 + delays[0], VDD), (250, 0), (300 + delays[1], VDD)])
+        assert macro_post.release_ns(table, plan, VDD) == pytest.approx(5.0, abs=0.02)
+
+
+def test_release_that_never_comes_fails():
+    plan = wake_plan([100.0])
+    times = grid(200)
+    table = {"time": times, "v(wake)": steps(times, VDD, [(50, 0), (100, VDD)]),
+             "v(xdut.rst_core_n)": steps(times, VDD, [(50, 0)])}
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.release_ns(table, plan, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Strobe margins
+# -----------------------------------------------------------------------------
+def strobe_table(plan, enable_ns, predecode_ns, wordline_low_ns, precharge_ns):
+    times = grid(plan.edge(len(plan.cycles)))
+    table = {"time": times}
+    enable, precharge, lines = [], [], {node: [] for node in macro_post.PREDECODED}
+    wordline = []
+    for index in macro_post.accesses(plan):
+        edge = plan.edge(index)
+        enable += [(edge + enable_ns, 0), (edge + 5.5, VDD)]
+        precharge += [(edge + 0.1, VDD), (edge + 5 + precharge_ns, 0)]
+        node = macro_post.PREDECODED[index % 4]
+        lines[node] += [(edge + predecode_ns, 0), (edge + 6, VDD)]
+        wordline += [(edge + enable_ns + 0.1, VDD), (edge + 5 + wordline_low_ns, 0)]
+    table["v(xdut.row_en_n)"] = steps(times, VDD, enable)
+    table["v(xdut.pre_n)"] = steps(times, 0, precharge)
+    for node, changes in lines.items():
+        table[f"v({node})"] = steps(times, VDD, changes)
+    for node in macro_post.WORDLINES:
+        table[f"v({node})"] = steps(times, 0, wordline if node.endswith("wl0") else [])
+    return table
+
+
+def test_row_margin_known_answer_and_sign():
+    plan = read_plan([1, 2, 3])
+    good = strobe_table(plan, enable_ns=0.50, predecode_ns=0.30, wordline_low_ns=0.4, precharge_ns=0.8)
+    assert macro_post.row_margin_ps(good, plan, VDD) == pytest.approx(200, abs=2)
+    late = strobe_table(plan, enable_ns=0.30, predecode_ns=0.50, wordline_low_ns=0.4, precharge_ns=0.8)
+    assert macro_post.row_margin_ps(late, plan, VDD) == pytest.approx(-200, abs=2)
+
+
+def test_precharge_after_wordline_known_answer_and_sign():
+    plan = read_plan([1, 2])
+    good = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=0.40, precharge_ns=0.80)
+    assert macro_post.wordline_to_precharge_ps(good, plan, VDD) == pytest.approx(400, abs=25)
+    early = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=0.80, precharge_ns=0.40)
+    assert macro_post.wordline_to_precharge_ps(early, plan, VDD) < -350
+
+
+# -----------------------------------------------------------------------------
+# Supply figures
+# -----------------------------------------------------------------------------
+def leakage_table(plan, early_na, late_na):
+    times = numpy.linspace(0, plan.stop_ns * NS, 4001)
+    current = numpy.where(times < (plan.stop_ns - 1000) * NS, early_na, late_na) * -1e-9
+    return {"time": times, "i(vsupply)": current * 0.75, "i(vsupply_l)": current * 0.25}
+
+
+def test_leakage_known_answer():
+    plan = sequence.macro_leakage()
+    figures = macro_post.figures("macro_leakage", leakage_table(plan, 400.0, 400.0), VDD)
+    assert figures["leakage_na"] == pytest.approx(400.0, rel=0.01)
+
+
+def test_leakage_not_settled_fails():
+    plan = sequence.macro_leakage()
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.figures("macro_leakage", leakage_table(plan, 450.0, 400.0), VDD)
+
+
+def test_leakage_of_wrong_sign_fails():
+    plan = sequence.macro_leakage()
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.figures("macro_leakage", leakage_table(plan, -400.0, -400.0), VDD)
+
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text(" time v(dout0)\n 0 0\n 1e-9 1.2\n 2e-9 1.2\n")
+    table = macro_post.read_table(path)
+    assert table["v(dout0)"][1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 0\n 1e-9 zz\n 2e-9 1\n", " time v(a)\n 0 0 0\n 1 1 1\n 2 2 2\n",
+                                  " time v(a)\n 2e-9 0\n 1e-9 1\n 3e-9 1\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "data.dat"
+    path.write_text(text)
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.read_table(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.read_table(tmp_path / "absent.dat")
