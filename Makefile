@@ -10,10 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard schematic/*.cell)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics test clean
+.PHONY: all netlists schematics benches test check clean
 .DELETE_ON_ERROR:
 
-all: netlists ctrl
+all: netlists ctrl benches
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -37,10 +37,25 @@ build/netlist/%.spice: xschem/%.sch
 -include make/ctrl.mk
 
 # -----------------------------------------------------------------------------
-# Tests
+# Whole-macro decks
 # -----------------------------------------------------------------------------
+BENCH_DECKS := benches/macro_rw.sp benches/macro_power.sp benches/macro_leakage.sp
+
+benches: $(BENCH_DECKS)
+
+$(BENCH_DECKS) &: benches/stimulus.py benches/sequence.py
+	python3 benches/stimulus.py
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	python3 -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

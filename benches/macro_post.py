@@ -138,7 +138,8 @@ def wake_ns(table, plan, vdd):
 # Design-review margins
 # -----------------------------------------------------------------------------
 def accesses(plan):
-    return [index for index, cycle in enumerate(plan.cycles) if cycle.ce and cycle.clock]
+    """Accesses that run to their end, so their strobes can be timed."""
+    return [index for index, cycle in enumerate(plan.cycles) if cycle.ce and cycle.clock and not cycle.interrupted]
 
 
 PREDECODED = [f"xdut.xrows.xdecoder.p{k}_{half}_n" for half in ("low", "high") for k in range(4)]

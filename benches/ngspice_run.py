@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PROJECT_NETLISTS = ["build/netlist/*.spice", "spice/sram_row_decoder.spice", "spice/sram_rows.spice", "build/ctrl/sram_ctrl.spice"]
+PROJECT_NETLISTS = ["spice/sram_rows.spice", "build/netlist/*.spice", "build/ctrl/sram_ctrl.spice"]
 
 
 class BenchError(Exception):
@@ -29,18 +29,28 @@ def defined_subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
+def file_subcircuits(path, seen=()):
+    """Subcircuits that a file defines, its own .include files read in."""
+    text = path.read_text()
+    names = defined_subcircuits(text)
+    for name in re.findall(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)", text):
+        other = (path.parent / name).resolve()
+        if other.is_file() and other not in seen:
+            names |= file_subcircuits(other, (*seen, path.resolve()))
+    return names
+
+
 def project_includes(netlist_text, wanted):
     """Project netlists that define the wanted subcircuits the signoff netlist lacks."""
     have = defined_subcircuits(netlist_text)
     lines = []
     for pattern in PROJECT_NETLISTS:
         for path in sorted(ROOT.glob(pattern)):
-            names = defined_subcircuits(path.read_text())
-            if names & have:
+            names = file_subcircuits(path)
+            if not names or names & have:
                 continue
-            if names:
-                lines.append(f'.include "{path}"')
-                have |= names
+            lines.append(f'.include "{path}"')
+            have |= names
     if missing := [name for name in wanted if name.lower() not in have]:
         raise BenchError(f"no netlist defines {', '.join(missing)}; run make first")
     return lines

@@ -10,6 +10,7 @@ difference dv (bl less blb), sae fires, and dq tells which side won. The
 offset is the dv at which the decision changes, found by bisection to 0.5 mV.
 """
 
+import itertools
 import os
 import re
 import sys
@@ -61,20 +62,26 @@ def deck(header, netlist, dv_mv):
     ]) + "\n"
 
 
-def decision(header, netlist, folder, vdd, dv_mv, count=[0]):
-    count[0] += 1
-    log = ngspice_run.run(deck(header, netlist, dv_mv), folder, f"decision{count[0]}", minutes=5)
-    text = log.read_text()
+def parse_decision(text, vdd, dv_mv):
+    """True where dq rose, so bl won; the log must show the bitlines at the asked difference."""
     level = re.search(r"(?m)^\s*dq_level\s*=\s*(\S+)", text)
     applied = re.search(r"(?m)^\s*input_mv\s*=\s*(\S+)", text)
     if not level or not applied:
-        raise ngspice_run.BenchError(f"no dq level in {log}")
-    if abs(float(applied[1]) - dv_mv) > max(1.0, 0.05 * abs(dv_mv)):
-        raise ngspice_run.BenchError(f"the bitlines held {float(applied[1]):.2f} mV, not {dv_mv:.2f} mV")
-    value = float(level[1])
+        raise ngspice_run.BenchError("the decision log has no dq_level or input_mv")
+    try:
+        value, held = float(level[1]), float(applied[1])
+    except ValueError:
+        raise ngspice_run.BenchError(f"unreadable figures {level[1]!r}, {applied[1]!r}") from None
+    if abs(held - dv_mv) > max(1.0, 0.05 * abs(dv_mv)):
+        raise ngspice_run.BenchError(f"the bitlines held {held:.2f} mV, not {dv_mv:.2f} mV")
     if 0.2 * vdd < value < 0.8 * vdd:
         raise ngspice_run.BenchError(f"dq is {value:.3f} V at dv = {dv_mv:.2f} mV, neither level")
     return value > vdd / 2
+
+
+def decision(header, netlist, folder, vdd, dv_mv, runs=itertools.count(1)):
+    log = ngspice_run.run(deck(header, netlist, dv_mv), folder, f"decision{next(runs)}", minutes=5)
+    return parse_decision(log.read_text(), vdd, dv_mv)
 
 
 def main():

@@ -24,6 +24,7 @@ class Cycle:
     clock: bool = True
     expect: int | None = None
     group: str = ""
+    interrupted: bool = False
 
 
 @dataclasses.dataclass
@@ -32,6 +33,7 @@ class Plan:
     cycles: list
     wake_falls: list = dataclasses.field(default_factory=list)   # ns
     wake_rises: list = dataclasses.field(default_factory=list)   # ns
+    resets: list = dataclasses.field(default_factory=list)       # (fall, rise) of rst_n in ns
     stop_ns: float = 0.0
 
     def edge(self, index):
@@ -58,15 +60,16 @@ def reads(words, group, addresses=None):
     return [Cycle(ce=1, we=0, addr=address, expect=word, group=group) for address, word in zip(addresses, words)]
 
 
-def power_down(plan, high_phase):
-    """Idle edge, wake low for 1 us with the clock stopped, then one more idle edge.
+def power_down(plan, high_phase, during_read=None):
+    """wake low for 1 us with the clock stopped.
 
-    wake rises 2 ns after an edge (high phase) or 6 ns after it (low phase).
-    In the low-phase case the first edge after wake carries no access, because
-    reset release may fall on it.
+    Entry comes 2 ns after an idle edge, or 2 ns into a read of the given
+    address, whose data is then not judged. wake rises 2 ns after an edge
+    (high phase) or 6 ns after it (low phase). In the low-phase case the first
+    edge after wake carries no access, because reset release may fall on it.
     """
     cycles = plan.cycles
-    cycles.append(Cycle())
+    cycles.append(Cycle() if during_read is None else Cycle(ce=1, addr=during_read, interrupted=True))
     entry = len(cycles) - 1
     plan.wake_falls.append(plan.edge(entry) + 2.0)
     for _ in range(POWER_DOWN_CYCLES - 2):
@@ -79,17 +82,39 @@ def power_down(plan, high_phase):
         cycles.append(Cycle())
 
 
+def reset_during(plan, cycle):
+    """Append the access and pull rst_n low from 1 ns to 4 ns after its edge."""
+    cycle.interrupted = True
+    plan.cycles.append(cycle)
+    edge = plan.edge(len(plan.cycles) - 1)
+    plan.resets.append((edge + 1.0, edge + 4.0))
+
+
 def macro_rw():
+    """Checkerboard, then a word of its own at each address for the retention reads.
+
+    A reset falls in the middle of a read (word 5) and of a write (word 7), and
+    the second power-down is entered during a read (word 5). Neither may change
+    another word, so words 0 and 5 are read again after each.
+    """
+    board = [checkerboard(a) for a in range(16)]
+    inverse = [checkerboard(a, inverse=True) for a in range(16)]
+    words = [unique_word(a) for a in range(16)]
     plan = Plan("macro_rw", [Cycle(), Cycle()])
-    plan.cycles += writes([checkerboard(a) for a in range(16)], "")
-    plan.cycles += reads([checkerboard(a) for a in range(16)], "errors")
-    plan.cycles += writes([unique_word(a) for a in range(16)], "")
+    plan.cycles += writes(board, "")
+    plan.cycles += reads(board[:5], "errors")
+    reset_during(plan, Cycle(ce=1, addr=5))
+    plan.cycles += reads(board[6:], "errors", range(6, 16))
+    plan.cycles += reads([board[0], board[5]], "errors", [0, 5])
+    plan.cycles += writes(words[:7], "")
+    reset_during(plan, Cycle(ce=1, we=1, addr=7, din=words[7] ^ 0xFFFF))
+    plan.cycles += [Cycle(ce=1, we=1, addr=a, din=words[a]) for a in range(7, 16)]
     power_down(plan, high_phase=True)
-    plan.cycles += reads([unique_word(a) for a in range(16)], "retention")
-    power_down(plan, high_phase=False)
-    plan.cycles += reads([unique_word(0)], "retention")
-    plan.cycles += writes([checkerboard(a, inverse=True) for a in range(16)], "")
-    plan.cycles += reads([checkerboard(a, inverse=True) for a in range(16)], "errors")
+    plan.cycles += reads(words, "retention")
+    power_down(plan, high_phase=False, during_read=5)
+    plan.cycles += reads([words[0], words[5]], "retention", [0, 5])
+    plan.cycles += writes(inverse, "")
+    plan.cycles += reads(inverse, "errors")
     plan.cycles.append(Cycle())
     plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
     return plan

@@ -35,7 +35,8 @@ def pwl(changes, start):
 
 def waves(plan):
     """Every input pin as (start level, changes)."""
-    pins = {"clk": (0, []), "ce": (0, []), "we": (0, []), "rst_n": (0, [(5.0, 1)]),
+    resets = [(5.0, 1)] + [change for fall, rise in plan.resets for change in ((fall, 0), (rise, 1))]
+    pins = {"clk": (0, []), "ce": (0, []), "we": (0, []), "rst_n": (0, resets),
             "wake": (1, [(t, 0) for t in plan.wake_falls] + [(t, 1) for t in plan.wake_rises])}
     for bit in range(4):
         pins[f"addr{bit}"] = (0, [])
@@ -58,14 +59,18 @@ def waves(plan):
 
 
 def nodesets(plan):
-    """Start every cell in the checkerboard, so the operating point has no metastable cell."""
+    """Start every cell in the checkerboard.
+
+    .ic holds the cell nodes through the operating point, where .nodeset was
+    lost in gmin stepping and left every cell at its metastable point.
+    """
     lines = []
     for row in range(16):
         word = sequence.checkerboard(row)
         for bit in range(16):
             stored = (word >> bit) & 1
             cell = f"xdut.xcolumn{bit}.xcell{row}"
-            lines.append(f".nodeset v({cell}.q)={1.2 * stored:g} v({cell}.qb)={1.2 * (1 - stored):g}")
+            lines.append(f".ic v({cell}.q)={1.2 * stored:g} v({cell}.qb)={1.2 * (1 - stored):g}")
     return lines
 
 
@@ -109,7 +114,7 @@ def deck(plan):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 20p {plan.stop_ns:g}n 0 0.5n",
+              f"tran 20p {plan.stop_ns:g}n 0 1n",
               f"wrdata {name}.dat " + " ".join(saved(name)),
               ".endc",
               ".end"]

@@ -120,7 +120,7 @@ def deck(read_plan, trims, header, netlist):
     saved = "v(clk) v(dout0) v(bl) v(blb) v(sae)"
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {read_plan.stop_ns:g}n 0 0.5n",
+              f"tran 20p {read_plan.stop_ns:g}n 0 1n",
               f"wrdata trim.dat {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

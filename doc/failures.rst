@@ -1,0 +1,110 @@
+.. ============================================================================
+.. failures.rst: design failures met on the way, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries that are still
+open say so, and stand in ``signoff/pending`` where a row is missed.
+
+1. Bitcell
+----------
+
+1.1 Read SNM below the limit at 0.30 um pull-down
+   The read SNM was 142.6 mV at ff_hot and 144.4 mV at fs_hot (85 C), because
+   the access device overpowers a 2:1 pull-down with fast NMOS when hot. The
+   pull-down was widened to 0.40 um, which gives 161.9 mV at fs_hot, 85 C.
+   The 180 mV target would need 0.55 um, which the leakage limit does not
+   allow.
+
+1.2 Cell leakage above its budget line
+   The cell draws 1.36 nA at ff_hot even at 0.30 um and 1.55 nA at 0.40 um,
+   against a budget line of 1.3 nA, about half of it through the access
+   device into the discharged bitline. This is not fixed in the cell. The
+   whole-macro leakage is measured by ``macro_leakage``.
+
+1.3 Both butterfly curves from one sweep
+   The first SNM deck kept vdd in a vector of the operating-point plot,
+   which the second DC sweep could not see, so it wrote the first curve
+   twice. The value is now copied into a control variable.
+
+1.4 SNM of a cell with no gain read as positive
+   The first SNM script took the widest gap of each sign anywhere along the
+   diagonal. It now splits the butterfly at the metastable point, and a test
+   on a butterfly with no gain guards it.
+
+2. Sense path
+-------------
+
+2.1 Offset from unequal latch loads
+   The output latch's NAND2 and NAND3 inputs loaded the two sense nodes
+   unequally and gave 52 mV of offset without mismatch. Two-inverter buffers
+   inside the sense amplifier now give both nodes identical loads.
+
+2.2 Sense amplifier offset under mismatch
+   With a 1 um by 0.13 um latch pair the offset was about 56 mV RMS at tt,
+   dominated by the small latch devices rather than the 4 um by 0.26 um
+   input pair.
+
+2.3 Sense enable late on the fastest code
+   The first sense delay fires about 0.2 ns after the wordline rises even at
+   code 0, so the split is about 500 mV at tt and the search always picks
+   code 0. Access is 1.67 ns at tt on the schematic, so this costs time but
+   no row.
+
+3. Power control
+----------------
+
+3.1 Delay chains far too slow
+   In the first cut each always-on delay stage took 1.4 ns, because of its
+   1 um long PMOS and a 1 um square MOS load, so rst_data_n lagged by 5.5 ns
+   and release came 10 ns after wake. The loads were cut to 0.5 by 0.5 um and
+   0.4 by 0.4 um with chains of six, four and four stages.
+
+3.2 Entry contention on dout
+   A series hold PMOS in the output NOR put 17 times 3 um of gate on the hold
+   line, which then rose slowly and let dout fight its hold for 0.45 ns. The
+   hold is now inverted locally and gates a first-stage NAND, which gives
+   0.14 ns at tt and 0.20 ns at ss_cold.
+
+3.3 Clamps released late
+   The stacked 0.3 um pull-down of clamp_on had to discharge 16 clamp gates
+   of 3 um, so the clamps let go 7.8 ns after wake at ss_cold. A stack of two
+   2 um devices and a stronger release gate give 5.5 ns.
+
+3.4 Release near its limit at ss, 85 C
+   The long-gate PMOS delay stages slow most with slow devices when hot, so
+   release reached 7.4 ns at the ss, 1.08 V, 85 C crossing. Lighter loads and
+   wider release gates give 6.9 ns, which leaves little margin there.
+
+3.5 Data reset released after the core reset
+   core_reset reached the data-reset NAND through a 0.15 um stack, so
+   rst_data_n rose 0.75 ns after rst_core_n at ss_cold. A 0.6 um stack and a
+   stronger NAND pull-up give 0.52 ns.
+
+3.6 Clamp gate current over its budget line
+   Holding a wordline below 0.1 V against its powering-up driver at ff_hot
+   needs a 3 um clamp, and the 16 clamps draw 16.6 nA of gate current in
+   power-down against a budget line of about 5 nA. This is open, and counted
+   in the whole-macro leakage.
+
+4. Benches
+----------
+
+4.1 Every cell metastable at the start of a whole-macro run
+   The first whole-macro deck set the cells with ``.nodeset``, which ngspice
+   dropped in gmin stepping, so every cell sat at its metastable point and the
+   operating point drew 1.15 mA. The decks now hold the cell nodes with
+   ``.ic``.
+
+4.2 Time step too small with a looser tolerance
+   A whole-macro run with reltol = 1e-3 stopped at 25 ns with 'timestep too
+   small' on vdd. The benches keep gear integration with reltol = 1e-4, and
+   set a maximum step of 1 ns so that the stopped-clock power-down costs few
+   points.
+
+4.3 Subcircuits included twice
+   The first trim deck included the row set and its leaf netlists on their
+   own as well, and ngspice warned of each redefinition. The trim and offset
+   benches now read the includes of each project netlist before adding it.
