@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard schematic/*.cell)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics benches test check clean
+.PHONY: all netlists schematics benches count read-path test check clean
 .DELETE_ON_ERROR:
 
 all: netlists ctrl benches
@@ -45,6 +45,17 @@ benches: $(BENCH_DECKS)
 
 $(BENCH_DECKS) &: benches/stimulus.py benches/sequence.py
 	python3 benches/stimulus.py
+
+# -----------------------------------------------------------------------------
+# Figures while designing
+# -----------------------------------------------------------------------------
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+count: netlists ctrl
+	python3 tools/device_count.py sram16x16 spice/*.spice build/netlist/*.spice build/ctrl/sram_ctrl.spice $(KIT_CELLS)
+
+read-path: all
+	signoff sim signoff/sram16x16.toml trim --corner tt
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

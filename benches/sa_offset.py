@@ -56,7 +56,8 @@ def deck(header, netlist, dv_mv):
         ".control",
         "tran 5p 4.5n",
         "meas tran dq_level find v(dq) at=4.4n",
-        "meas tran input_mv find par('(v(bl)-v(blb))*1000') at=2.98n",
+        "let input = (v(bl) - v(blb)) * 1000",
+        "meas tran input_mv find input at=2.98n",
         ".endc",
         ".end",
     ]) + "\n"
