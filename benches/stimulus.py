@@ -79,7 +79,8 @@ def saved(name):
     if name == "macro_rw":
         nodes += ["xdut.row_en_n", "xdut.pre_n", *(f"xdut.wl{r}" for r in range(16))]
         nodes += [f"xdut.xrows.xdecoder.p{k}_{half}_n" for half in ("low", "high") for k in range(4)]
-    return [f"v({node})" for node in nodes]
+    currents = ["i(vsupply)", "i(vsupply_l)"] if name in ("macro_power", "macro_leakage") else []
+    return [f"v({node})" for node in nodes] + currents
 
 
 def deck(plan):

@@ -104,7 +104,8 @@ rows of ``signoff/sram16x16.toml`` or of the locked limits.
    * - DR12
      - low
      - A four-finger input pair gave 30 to 35 mV at 3 sigma.
-     - Eight fingers a device (4 um by 0.26 um).
+     - Sixteen fingers a device (8 um by 0.26 um), and a latch pair of
+       8 um by 0.4 um, whose threshold mismatch reaches the input doubled.
      - ``sa_offset`` on the column, row sa_offset
    * - DR13
      - low
@@ -150,8 +151,9 @@ stood, and each is now part of ``macro_rw``.
      - medium
      - Reset release on a clock edge could tear a captured address while the
        access flip-flop set.
-     - Release comes 2.4 ns at the earliest and 7 ns at the latest after
-       wake. The datasheet asks that wake rises within 2 ns after a rising
-       clock edge, or that ce stays low until ready is high.
+     - Release comes at most 7 ns after wake, and wake must rise within
+       2 ns after a rising clock edge, or ce must stay low until ready is
+       high. Release then comes at least 1 ns ahead of the next edge of a
+       100 MHz clock, or at an edge with no access pending.
      - ``macro_rw`` wakes 2 ns after an edge, and 6 ns after one with ce low
        at the next edge; row release at every corner

@@ -43,15 +43,21 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
    inside the sense amplifier now give both nodes identical loads.
 
 2.2 Sense amplifier offset under mismatch
-   With a 1 um by 0.13 um latch pair the offset was about 56 mV RMS at tt,
-   dominated by the small latch devices rather than the 4 um by 0.26 um
-   input pair.
+   With a 1 um by 0.13 um latch pair the offset was 20.6 mV at 1 sigma over
+   10 samples at tt, far over the 40 mV limit at 3 sigma. Shifting the gate of
+   one device at a time by 20 mV on the nominal column showed why: the
+   latch pair's threshold reaches the input doubled, the input pair's at
+   unit weight, the hold pair's at about a quarter, and no other device of
+   the column moves the decision. The input pair is now 8 um by 0.26 um in
+   sixteen fingers and the latch pair 8 um by 0.4 um in eight, with a 2 um
+   tail, which gave 7.7 mV at 1 sigma and 25.1 mV for the mean and 3 sigma
+   over 20 samples (``signoff sim ... sa_offset --corner tt --samples 20``).
 
 2.3 Sense enable late on the fastest code
    The first sense delay fires about 0.2 ns after the wordline rises even at
-   code 0, so the split is about 500 mV at tt and the search always picks
-   code 0. Access is 1.67 ns at tt on the schematic, so this costs time but
-   no row.
+   code 0, so the split at code 0 is 270 mV at tt (245 mV at 85 C) and the
+   search picks code 0 at every temperature of the typical corner. Access is
+   1.74 ns at tt on the schematic, so this costs time but no row.
 
 3. Power control
 ----------------
@@ -108,3 +114,13 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
    The first trim deck included the row set and its leaf netlists on their
    own as well, and ngspice warned of each redefinition. The trim and offset
    benches now read the includes of each project netlist before adding it.
+
+4.4 Offset deck with an expression in a control measure
+   The offset deck measured the bitline difference with ``par()`` inside the
+   control section, which ngspice rejects there, so every decision failed.
+   The difference is now a vector made by ``let`` and measured as such.
+
+4.5 Supply currents not saved
+   The power and leakage decks saved only node voltages, so their scripts
+   found no supply current and stopped with an error. Both decks now save
+   the currents of the two supply sources.

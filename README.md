@@ -61,7 +61,7 @@ The pins below are those of the top subcircuit sram16x16
 | vss | ground | |
 
 wake must rise within 2 ns after a rising clock edge, or ce must stay low until
-ready is high, so that the release of the controller reset (2.4 ns to 7 ns
+ready is high, so that the release of the controller reset (at most 7 ns
 after wake) never meets a clock edge with an access pending.
 
 ## 4. Getting started
