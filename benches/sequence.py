@@ -51,8 +51,9 @@ def unique_word(address):
     return (nibble << 12) | ((~nibble & 0xF) << 8) | (nibble << 4) | (~nibble & 0xF)
 
 
-def writes(words, group):
-    return [Cycle(ce=1, we=1, addr=address, din=word, group=group) for address, word in enumerate(words)]
+def writes(words, group, addresses=None):
+    addresses = range(len(words)) if addresses is None else addresses
+    return [Cycle(ce=1, we=1, addr=address, din=word, group=group) for address, word in zip(addresses, words)]
 
 
 def reads(words, group, addresses=None):
@@ -124,7 +125,7 @@ def macro_power():
     plan = Plan("macro_power", [Cycle(), Cycle()])
     for address in range(8):
         word = unique_word(address)
-        plan.cycles += writes([word], "")
+        plan.cycles += writes([word], "", [address])
         plan.cycles += [Cycle(ce=1, we=0, addr=address, expect=word, group="power")]
     plan.cycles.append(Cycle())
     plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0

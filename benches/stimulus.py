@@ -58,19 +58,23 @@ def waves(plan):
     return pins
 
 
-def nodesets(plan):
-    """Start every cell in the checkerboard.
+def cell_state(cell, high):
+    """One .ic line that starts a bitcell with q high or low."""
+    q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
+    return f".ic v({cell}.q)={q} v({cell}.qb)={qb}"
 
-    .ic holds the cell nodes through the operating point, where .nodeset was
-    lost in gmin stepping and left every cell at its metastable point.
+
+def initial_state(plan):
+    """Every cell starts in the checkerboard.
+
+    The run starts from these values with uic and skips the operating point,
+    which took many minutes of gmin stepping on the whole macro and failed
+    outright at ss, -40 C.
     """
     lines = []
     for row in range(16):
         word = sequence.checkerboard(row)
-        for bit in range(16):
-            stored = (word >> bit) & 1
-            cell = f"xdut.xcolumn{bit}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={1.2 * stored:g} v({cell}.qb)={1.2 * (1 - stored):g}")
+        lines += [cell_state(f"xdut.xcolumn{bit}.xcell{row}", (word >> bit) & 1) for bit in range(16)]
     return lines
 
 
@@ -110,12 +114,12 @@ def deck(plan):
               f"+ {dout} ready vdd vddl 0 sram16x16",
               "", "* output loads"]
     lines += [f"cload_dout{b} dout{b} 0 10f" for b in BITS] + ["cload_ready ready 0 10f", ""]
-    lines += ["* initial state"] + nodesets(plan) + [""]
+    lines += ["* initial state"] + initial_state(plan) + [""]
     lines += [".save " + " ".join(saved(name)), "",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 20p {plan.stop_ns:g}n 0 1n",
+              f"tran 20p {plan.stop_ns:g}n 0 1n uic",
               f"wrdata {name}.dat " + " ".join(saved(name)),
               ".endc",
               ".end"]

@@ -117,10 +117,13 @@ def deck(read_plan, trims, header, netlist):
                   f"xload_sense{k} lbl{k} lblb{k} sae lq{k} lqb{k} vvp 0 sram_sense_amp",
                   f"xload_wire{k}a lbl{k}  0 cparasitic c=4f",
                   f"xload_wire{k}b lblb{k} 0 cparasitic c=4f"]
+    lines += ["", "* initial state, a checkerboard down the column and along the far row"]
+    lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0) for row in range(16)]
+    lines += [stimulus.cell_state(f"xload_cell{k}", k % 2 == 0) for k in range(1, LOAD_COLUMNS + 1)]
     saved = "v(clk) v(dout0) v(bl) v(blb) v(sae)"
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {read_plan.stop_ns:g}n 0 1n",
+              f"tran 20p {read_plan.stop_ns:g}n 0 1n uic",
               f"wrdata trim.dat {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
