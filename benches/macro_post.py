@@ -237,8 +237,9 @@ def supply_current(table, name):
 
 
 def mean_over(table, values, start, stop):
+    """Time average over [start, stop]; the record may end up to 1 ps short of stop, as ngspice rounds."""
     times = table["time"]
-    if stop > times[-1] or start < times[0]:
+    if stop > times[-1] + 1e-3 * NS or start < times[0]:
         raise MeasureError(f"the record ends before {stop / NS:.1f} ns")
     window = (times >= start) & (times <= stop)
     if window.sum() < 2:

@@ -101,8 +101,8 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
 4.1 Every cell metastable at the start of a whole-macro run
    The first whole-macro deck set the cells with ``.nodeset``, which ngspice
    dropped in gmin stepping, so every cell sat at its metastable point and the
-   operating point drew 1.15 mA. The decks now hold the cell nodes with
-   ``.ic``.
+   operating point drew 1.15 mA. The decks now set the cell nodes with
+   ``.ic`` and start from them (see 4.7).
 
 4.2 Time step too small with a looser tolerance
    A whole-macro run with reltol = 1e-3 stopped at 25 ns with 'timestep too
@@ -124,3 +124,33 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
    The power and leakage decks saved only node voltages, so their scripts
    found no supply current and stopped with an error. Both decks now save
    the currents of the two supply sources.
+
+4.6 Cell states held at 1.2 V at every corner
+   The ``.ic`` lines of the whole-macro decks held each cell node at 1.2 V
+   whatever the corner's supply. At 1.08 V the held nodes drove 1.16 mA back
+   into the supply through the cell pull-ups during the operating point. The
+   lines now give ``{vdd}``.
+
+4.7 No operating point at ss, -40 C
+   The trim deck found no operating point at ss, -40 C (gmin and source
+   stepping both failed), and at ss, 85 C its transient stopped at 7.9 ns
+   with 'timestep too small' on vdd. The whole macro spent over ten minutes
+   in gmin stepping at ss_cold, ff_hot and sf_cold without an answer. Runs of
+   the trim deck at ss, -40 C with one change each showed that a supply ramp,
+   a node shunt or a looser tolerance on its own does not cure both faults,
+   while a start with ``uic`` from held cell states and a 1 Tohm shunt on
+   every node (``rshunt``) does. Both the whole-macro and the trim decks now
+   start that way, and the shunt draws at most 1.3 pA a node.
+
+4.8 Power bench wrote every word to address 0
+   The active-power plan wrote each of its eight words with an address list
+   that started again at 0, so the reads of addresses 1 to 7 found the
+   initial checkerboard and the bench counted 56 bit errors at tt. Writes now
+   take the address they go to, and a test replays each plan on an ideal
+   memory.
+
+4.9 Leakage record one rounding short
+   ngspice writes the last point of the leakage run as 4.0e-06 s, a little
+   below 4000 times 1e-9 in floating point, so the leakage script found the
+   record short and gave no figure. Averages now accept a record that ends
+   within 1 ps of the window.

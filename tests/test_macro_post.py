@@ -180,6 +180,21 @@ def test_leakage_known_answer():
     assert figures["leakage_na"] == pytest.approx(400.0, rel=0.01)
 
 
+def test_leakage_record_ending_at_its_rounded_stop():
+    plan = sequence.macro_leakage()
+    table = leakage_table(plan, 400.0, 400.0)
+    table["time"][-1] = 4.0e-06                 # as ngspice writes it, below 4000 * 1e-9
+    assert macro_post.figures("macro_leakage", table, VDD)["leakage_na"] == pytest.approx(400.0, rel=0.01)
+
+
+def test_leakage_record_ending_short_fails():
+    plan = sequence.macro_leakage()
+    table = leakage_table(plan, 400.0, 400.0)
+    table = {name: values[:-2] for name, values in table.items()}
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.figures("macro_leakage", table, VDD)
+
+
 def test_leakage_not_settled_fails():
     plan = sequence.macro_leakage()
     with pytest.raises(macro_post.MeasureError):
