@@ -95,6 +95,29 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
    power-down against a budget line of about 5 nA. This is open, and counted
    in the whole-macro leakage.
 
+3.7 Periphery and controller rails droop below 95% in accesses
+   In ``macro_rw`` at tt the periphery rail falls to 91.9% of vdd about
+   2 ns into a read, as the sixteen sense amplifiers fire and dout switches,
+   and the controller rail to 92.1% as the input flip-flops take a write.
+   The dip recovers with a time constant of about 1 ns through the header.
+   Four changes were run on the first 62 ns of the active-power sequence at
+   tt (read dip of vvp, then of vvc; 92.7% and 94.4% as built):
+
+   * twice the decoupling (14 and 6 units): 95.1% and 96.4%
+   * three times the decoupling (21 and 9 units): 96.2% and 97.3%
+   * twice the header width: 94.6% and 95.2%
+   * three times the decoupling and a fourth periphery header: 96.5% and
+     97.4% at tt, 96.0% and 97.1% at ff_hot, 97.0% and 97.6% at ss_cold
+
+   More decoupling slows the rails after wake. In a run with a 400 ns
+   power-down and three times the decoupling, release moved from 3.98 ns to 5.12 ns after wake at tt and
+   vvp reached 95% only 7.5 ns after wake, past release, while the release
+   row allows 7 ns at every corner. Each header unit adds tens of nA of
+   off current in power-down, where the leakage is already 411 nA at ff_hot
+   against 500 nA. The cure lies in the charge that each sense amplifier
+   switches (its latch and inner nodes, about 60 fF a side), so the rows
+   vvp_droop and vvc_droop stay open with their figures.
+
 4. Benches
 ----------
 
