@@ -100,7 +100,10 @@ rows of ``signoff/sram16x16.toml`` or of the locked limits.
        leakage, so it sagged by a third at each edge.
      - vvc has its own decoupling and a 40 um header, the strobe drivers sit
        on vvp, and both rails are sensed.
-     - ``macro_rw``, rows vvp_droop and vvc_droop (at least 95% of vdd)
+     - ``macro_rw``, rows vvp_droop and vvc_droop (at least 95% of vdd).
+       Both are still open: the rails dip to about 91% of vdd as the
+       sense amplifiers fire and as the input flip-flops take a write
+       (``doc/failures.rst``, 3.7)
    * - DR12
      - low
      - A four-finger input pair gave 30 to 35 mV at 3 sigma.
