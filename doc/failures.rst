@@ -177,3 +177,9 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
    below 4000 times 1e-9 in floating point, so the leakage script found the
    record short and gave no figure. Averages now accept a record that ends
    within 1 ps of the window.
+
+4.10 Held levels read as a wrong unit
+   The first CI run judged ready_held and dout_held as failed: the highest
+   ready and dout levels in power-down, 0.14 mV and 0.79 mV at ff_hot
+   against 100 mV, looked to signoff like figures printed without their
+   prefix. The macro_rw bench now lists both as printed in mV.

@@ -32,12 +32,45 @@ and discharged in power-down.
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and the
-best figure measured so far. Every figure comes from the schematic (no block is
-drawn yet), with the kit's cparasitic as estimated wire loads, and names the
-run that made it. Rows still open stand in `signoff/pending`.
+The table below gives each row of the specification with its limit and its
+worst figure over the corners it names. The figures come from the CI run of
+commit 45d1ce7 on 2026-12-25 (`signoff run signoff/sram16x16.toml`, inside
+`.ci/run`), whose netlists are those of the present design. Every figure is
+from the schematic, with the kit's cparasitic as estimated wire loads, since
+no block is drawn yet. Rows still open stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| rw_typical, checkerboard and inverse at 100 MHz (bit errors) | at most 0 | 0 | tt | met |
+| rw, the same at every corner (bit errors) | at most 0 | 0 | all five corners | met |
+| retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | all five corners | met |
+| wake, wake to first valid read data | at most 20 ns | 17.31 ns | ss_cold | met |
+| pd_leakage, whole macro in power-down | at most 500 nA | 411.3 nA | ff_hot | met |
+| pd_leakage_stretch | at most 300 nA | 411.3 nA | ff_hot | missed (stretch goal) |
+| active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.173 mW | tt | met |
+| read_snm, bitcell read SNM | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
+| read_snm_mismatch, least of 100 samples | at least 80 mV | 165.4 mV | tt | met |
+| split, bitline split at sense enable after trim | at least 100 mV | 238.2 mV | ss_cold, 85 C | met |
+| trim, split after the trim search | at least 100 mV | 235.1 mV | sf_cold | met |
+| read_access, clock to valid dout after trim | at most 5 ns | 2.785 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.5 ns | 2.785 ns | ss_cold, 85 C | met (stretch goal) |
+| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -26.8 mV to 28.3 mV | tt | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
+
+The rows of the project's own configuration hold the margins of the design
+review. Both droop rows are still open (doc/failures.rst, 3.7).
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| row_enable_margin (DR2) | at least 100 ps | 404.6 ps | ff_hot | met |
+| precharge_after_wordline (DR4) | at least 20 ps | 198.0 ps | ff_hot | met |
+| rail_discharged (DR6) | at most 60 mV | 20.9 mV | ff_hot | met |
+| release (DR7, DR13, R3) | at most 7 ns | 5.39 ns | fs_hot | met |
+| ready_held (DR8) | at most 100 mV | 0.14 mV | ff_hot | met |
+| dout_held | at most 100 mV | 0.79 mV | ff_hot | met |
+| vvp_droop (DR11) | at least 95% | 90.7% | ff_hot | missed, open |
+| vvc_droop (DR11) | at least 95% | 91.3% | ff_hot | missed, open |
+| power_reads | at most 0 | 0 | tt | met |
 
 ## 3. Pins
 
@@ -105,4 +138,24 @@ configuration in `signoff/`:
 
 ## 6. Run records
 
-RUN_RECORDS
+The records below come from the CI run of commit 45d1ce7 on 2026-12-25,
+on a machine with 8 cores, and the device count from `make count` on the
+same commit. Each macro_rw run is one ngspice thread that kept a core busy,
+so its CPU minutes are read as the time from its deck to its waveform file.
+
+| Record | Value |
+|---|---|
+| Transistors in the whole macro, controller cells included (`make count`) | 3885 |
+| Estimated wire loads (cparasitic) | 60 |
+| macro_rw at tt | 68 CPU minutes |
+| macro_rw at ss_cold | 73 CPU minutes |
+| macro_rw at ff_hot | 65 CPU minutes |
+| macro_rw at sf_cold | 70 CPU minutes |
+| macro_rw at fs_hot | 63 CPU minutes |
+| Whole CI run, wall time | 75 minutes, against an aim of 30 |
+
+The five macro_rw runs go in parallel and set the wall time of the CI run.
+That run stopped with SIGNOFF FAIL because the two held levels in
+power-down, a fraction of a millivolt, were taken for figures printed in the
+wrong unit. The bench now declares them as printed in mV; nothing else
+changed before the next run.
