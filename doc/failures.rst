@@ -6,20 +6,26 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Entries that are still
-open say so, and stand in ``signoff/pending`` where a row is missed.
+open say so, and stand in ``signoff/pending`` where a row is missed. Every
+figure below comes from a simulation of the schematic, with the kit's
+cparasitic as estimated wire loads, since no block is drawn yet. The run is
+the ``signoff sim`` bench named in the entry or in its section: bitcell_snm
+for section 1, trim and sa_offset for section 2, macro_rw for section 3 unless
+another bench is named, and for section 4 the bench that failed.
 
 1. Bitcell
 ----------
 
 1.1 Read SNM below the limit at 0.30 um pull-down
-   The read SNM was 142.6 mV at ff_hot and 144.4 mV at fs_hot (85 C), because
+   In ``bitcell_snm`` the read SNM was 142.6 mV at ff_hot and 144.4 mV at fs_hot (85 C), because
    the access device overpowers a 2:1 pull-down with fast NMOS when hot. The
    pull-down was widened to 0.40 um, which gives 161.9 mV at fs_hot, 85 C.
    The 180 mV target would need 0.55 um, which the leakage limit does not
    allow.
 
 1.2 Cell leakage above its budget line
-   The cell draws 1.36 nA at ff_hot even at 0.30 um and 1.55 nA at 0.40 um,
+   One cell on its own draws 1.36 nA at ff_hot even at 0.30 um and 1.55 nA
+   at 0.40 um,
    against a budget line of 1.3 nA, about half of it through the access
    device into the discharged bitline. This is not fixed in the cell. The
    whole-macro leakage is measured by ``macro_leakage``.
@@ -110,10 +116,11 @@ open say so, and stand in ``signoff/pending`` where a row is missed.
      97.4% at tt, 96.0% and 97.1% at ff_hot, 97.0% and 97.6% at ss_cold
 
    More decoupling slows the rails after wake. In a run with a 400 ns
-   power-down and three times the decoupling, release moved from 3.98 ns to 5.12 ns after wake at tt and
-   vvp reached 95% only 7.5 ns after wake, past release, while the release
+   power-down and three times the decoupling, release moved from 3.98 ns
+   to 5.12 ns after wake at tt and vvp reached 95% only 7.5 ns after wake, past release, while the release
    row allows 7 ns at every corner. Each header unit adds tens of nA of
-   off current in power-down, where the leakage is already 411 nA at ff_hot
+   off current in power-down (an estimate from the single-device off
+   currents of the design notes, not simulated), where the leakage is already 411 nA at ff_hot
    against 500 nA. The cure lies in the charge that each sense amplifier
    switches (its latch and inner nodes, about 60 fF a side), so the rows
    vvp_droop and vvc_droop stay open with their figures.
