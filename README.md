@@ -158,4 +158,6 @@ The five macro_rw runs go in parallel and set the wall time of the CI run.
 That run stopped with SIGNOFF FAIL because the two held levels in
 power-down, a fraction of a millivolt, were taken for figures printed in the
 wrong unit. The bench now declares them as printed in mV; nothing else
-changed before the next run.
+changed before the next run. The second CI run, of commit 9a53eb1 on a clean
+clone, ended SIGNOFF OPEN with every failure on the pending list, gave the same
+figures and took 84 minutes wall time.
