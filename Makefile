@@ -10,10 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard schematic/*.cell)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics benches count read-path test check clean
+.PHONY: all netlists schematics count read-path crossings test check clean
 .DELETE_ON_ERROR:
 
-all: netlists ctrl benches
+all: netlists ctrl layout
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -35,16 +35,8 @@ build/netlist/%.spice: xschem/%.sch
 # Controller
 # -----------------------------------------------------------------------------
 -include make/ctrl.mk
-
-# -----------------------------------------------------------------------------
-# Whole-macro decks
-# -----------------------------------------------------------------------------
-BENCH_DECKS := benches/macro_rw.sp benches/macro_power.sp benches/macro_leakage.sp
-
-benches: $(BENCH_DECKS)
-
-$(BENCH_DECKS) &: benches/stimulus.py benches/sequence.py
-	python3 benches/stimulus.py
+-include make/layout.mk
+-include make/rules.mk
 
 # -----------------------------------------------------------------------------
 # Figures while designing
@@ -57,6 +49,24 @@ count: netlists ctrl
 read-path: all
 	signoff sim signoff/sram16x16.toml trim --corner tt
 
+# Shortest bench of each block at the crossings of the ranges, outside CI.
+# The passive corners are left out, because signoff sim sets temperature and
+# supply at a corner but not its resistor and capacitor corners.
+CROSSINGS      := ss_cold:temp=85 ff_hot:vdd=1.08 ff_hot:temp=-40
+CROSSING_BENCH := bitcell_snm trim sa_offset
+
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner-$$(echo $$at | tr '=.' '__'); \
+	  echo "crossing $$corner at $$at"; \
+	  signoff sim signoff/sram16x16.toml $(CROSSING_BENCH) --corner $$corner --at $$at --samples 0 \
+	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+	  grep -v '^Not a sign-off' build/crossings/$$name.log; \
+	done
+	signoff sim signoff/sram16x16.toml macro_rw --corner ss_cold --at temp=85 --out build/crossings/macro_rw \
+	  > build/crossings/macro_rw.log 2>&1; cat build/crossings/macro_rw.log
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -65,7 +75,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -q tests
 
-check: test
+check: test layout-rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

@@ -143,6 +143,11 @@ def accesses(plan):
 
 
 PREDECODED = [f"xdut.xrows.xdecoder.p{k}_{half}_n" for half in ("low", "high") for k in range(4)]
+RELEASE_SIGNALS = [("xdut.rst_core_n", True), ("xdut.rst_data_n", True), ("xdut.hold", False), ("xdut.clamp_on", False)]
+
+# Smallest short-channel PMOS threshold of the kit's process specification
+# (0.41 V), less about 0.1 V for 85 C.
+PRECHARGE_TURN_ON_V = 0.3
 WORDLINES = [f"xdut.wl{row}" for row in range(16)]
 
 
@@ -164,7 +169,7 @@ def row_margin_ps(table, plan, vdd):
 
 
 def wordline_to_precharge_ps(table, plan, vdd):
-    """Last wordline below 10% of vdd to precharge turning on (pre_n at 50%)."""
+    """Last wordline below 10% of vdd to precharge turning on (pre_n a PMOS threshold below vdd)."""
     worst = None
     for index in accesses(plan):
         fall = (plan.edge(index) + sequence.PERIOD_NS / 2) * NS
@@ -172,7 +177,7 @@ def wordline_to_precharge_ps(table, plan, vdd):
         low = [time for node in WORDLINES for time in crossings(table, node, 0.1 * vdd, False, fall, stop)]
         if not low:
             raise MeasureError(f"no wordline fell after the access at {plan.edge(index):.1f} ns")
-        precharge = first_crossing(table, "xdut.pre_n", vdd / 2, False, fall, stop, "precharge")
+        precharge = first_crossing(table, "xdut.pre_n", vdd - PRECHARGE_TURN_ON_V, False, fall, stop, "precharge")
         margin = (precharge - max(low)) / NS * 1000
         worst = margin if worst is None else min(worst, margin)
     if worst is None:
@@ -205,10 +210,12 @@ def held_in_power_down_mv(table, plan, nodes):
 
 
 def release_ns(table, plan, vdd):
+    """Wake at 50% to the last of the four release signals at 50%, worst over the wake-ups."""
     worst = None
     for rise in plan.wake_rises:
         wake = first_crossing(table, "wake", vdd / 2, True, (rise - 1) * NS, (rise + 1) * NS, "wake")
-        release = first_crossing(table, "xdut.rst_core_n", vdd / 2, True, wake, wake + 30 * NS, "release")
+        release = max(first_crossing(table, node, vdd / 2, rising, wake, wake + 30 * NS, "release")
+                      for node, rising in RELEASE_SIGNALS)
         figure = (release - wake) / NS
         worst = figure if worst is None else max(worst, figure)
     return worst

@@ -25,6 +25,18 @@ def environment_path(name):
     return path
 
 
+def corner_environment():
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    folder = environment_path("SIGNOFF_DIR")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not a number; run the bench through signoff") from None
+    return header, netlist, folder, vdd
+
+
 def defined_subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
@@ -40,17 +52,17 @@ def file_subcircuits(path, seen=()):
     return names
 
 
-def project_includes(netlist_text, wanted):
+def project_includes(netlist_text, wanted, extra=()):
     """Project netlists that define the wanted subcircuits the signoff netlist lacks."""
     have = defined_subcircuits(netlist_text)
     lines = []
-    for pattern in PROJECT_NETLISTS:
-        for path in sorted(ROOT.glob(pattern)):
-            names = file_subcircuits(path)
-            if not names or names & have:
-                continue
-            lines.append(f'.include "{path}"')
-            have |= names
+    paths = [*extra] + [path for pattern in PROJECT_NETLISTS for path in sorted(ROOT.glob(pattern))]
+    for path in paths:
+        names = file_subcircuits(path)
+        if not names or names & have:
+            continue
+        lines.append(f'.include "{path}"')
+        have |= names
     if missing := [name for name in wanted if name.lower() not in have]:
         raise BenchError(f"no netlist defines {', '.join(missing)}; run make first")
     return lines

@@ -6,7 +6,8 @@
 
 Each decision is one short transient of the column: precharge, then the
 bitlines are held by the bench at a common level 50 mV below vdd with a
-difference dv (bl less blb), sae fires, and dq tells which side won. The
+difference dv (bl less blb), sae fires, and dq tells which side won 3 ns
+later, the time that a read leaves the sense amplifier before its reset. The
 offset is the dv at which the decision changes, found by bisection to 0.5 mV.
 """
 
@@ -54,8 +55,8 @@ def deck(header, netlist, dv_mv):
         f"xcolumn {wordlines} pre_n idle idle sae rst_n dq bl blb vdd vvp 0 sram_column",
         "",
         ".control",
-        "tran 5p 4.5n",
-        "meas tran dq_level find v(dq) at=4.4n",
+        "tran 5p 6.1n",
+        "meas tran dq_level find v(dq) at=6n",
         "let input = (v(bl) - v(blb)) * 1000",
         "meas tran input_mv find input at=2.98n",
         ".endc",

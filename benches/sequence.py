@@ -13,6 +13,7 @@ import dataclasses
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 POWER_DOWN_CYCLES = 100
+WAKE_TO_ACCESS_NS = 7.0
 
 
 @dataclasses.dataclass
@@ -61,13 +62,14 @@ def reads(words, group, addresses=None):
     return [Cycle(ce=1, we=0, addr=address, expect=word, group=group) for address, word in zip(addresses, words)]
 
 
-def power_down(plan, high_phase, during_read=None):
-    """wake low for 1 us with the clock stopped.
+def power_down(plan, wake_lead_ns, during_read=None):
+    """wake low for 1 us with the clock stopped, then high wake_lead_ns ahead of an edge.
 
     Entry comes 2 ns after an idle edge, or 2 ns into a read of the given
-    address, whose data is then not judged. wake rises 2 ns after an edge
-    (high phase) or 6 ns after it (low phase). In the low-phase case the first
-    edge after wake carries no access, because reset release may fall on it.
+    address, whose data is then not judged. The clock runs again for two idle
+    edges before wake rises. An access may be issued at an edge at least
+    WAKE_TO_ACCESS_NS after wake, so where the lead is shorter that edge stays
+    idle too, and the caller's next cycle comes one period later.
     """
     cycles = plan.cycles
     cycles.append(Cycle() if during_read is None else Cycle(ce=1, addr=during_read, interrupted=True))
@@ -77,9 +79,8 @@ def power_down(plan, high_phase, during_read=None):
         cycles.append(Cycle(clock=False))
     cycles.append(Cycle())
     cycles.append(Cycle())
-    last = len(cycles) - 1
-    plan.wake_rises.append(plan.edge(last) + (2.0 if high_phase else 6.0))
-    if not high_phase:
+    plan.wake_rises.append(plan.edge(len(cycles)) - wake_lead_ns)
+    if wake_lead_ns < WAKE_TO_ACCESS_NS:
         cycles.append(Cycle())
 
 
@@ -96,7 +97,9 @@ def macro_rw():
 
     A reset falls in the middle of a read (word 5) and of a write (word 7), and
     the second power-down is entered during a read (word 5). Neither may change
-    another word, so words 0 and 5 are read again after each.
+    another word, so words 0 and 5 are read again after each. The first wake
+    rises exactly WAKE_TO_ACCESS_NS ahead of an edge that writes word 3, the
+    second just under it, so its first access, a read, comes one period later.
     """
     board = [checkerboard(a) for a in range(16)]
     inverse = [checkerboard(a, inverse=True) for a in range(16)]
@@ -110,9 +113,11 @@ def macro_rw():
     plan.cycles += writes(words[:7], "")
     reset_during(plan, Cycle(ce=1, we=1, addr=7, din=words[7] ^ 0xFFFF))
     plan.cycles += [Cycle(ce=1, we=1, addr=a, din=words[a]) for a in range(7, 16)]
-    power_down(plan, high_phase=True)
+    power_down(plan, WAKE_TO_ACCESS_NS)
+    words[3] ^= 0xFFFF
+    plan.cycles += writes([words[3]], "", [3])
     plan.cycles += reads(words, "retention")
-    power_down(plan, high_phase=False, during_read=5)
+    power_down(plan, WAKE_TO_ACCESS_NS - 0.1, during_read=5)
     plan.cycles += reads([words[0], words[5]], "retention", [0, 5])
     plan.cycles += writes(inverse, "")
     plan.cycles += reads(inverse, "errors")

@@ -13,7 +13,6 @@ code whose split reaches 100 mV is chosen, and the access time at that code
 is printed with it.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -23,6 +22,7 @@ import ngspice_run  # noqa: E402
 import search  # noqa: E402
 import sequence  # noqa: E402
 import stimulus  # noqa: E402
+import trim_table  # noqa: E402
 
 CODES = [0, 1, 2, 3]
 SPLIT_MIN_MV = 100.0
@@ -93,12 +93,12 @@ def deck(read_plan, trims, header, netlist):
               "xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd 0 sram_power_ctrl"]
     lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(3)]
     lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(2)]
-    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(7)]
-    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(3)]
+    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(12)]
+    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(5)]
     lines += ["", "* controller, strobes and rows",
               f"xctrl clk ce we zero zero zero zero {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
-              f"+ {din_q} row_go wr_go rd_go ready_core vvc 0 sram_ctrl",
-              "xstrobes row_go wr_go rd_go pre_n row_en_n we_p se_go vvp 0 sram_strobes",
+              f"+ {din_q} row_go wr_go rd_go vvc 0 sram_ctrl",
+              "xstrobes row_go wr_go rd_go sae pre_n row_en_n we_p se_go vvp 0 sram_strobes",
               "xsense_delay se_go trim1 trim0 sae vvp 0 sram_se_delay",
               "xwire_pre pre_n    0 cparasitic c=10f",
               "xwire_we  we_p     0 cparasitic c=10f",
@@ -120,7 +120,7 @@ def deck(read_plan, trims, header, netlist):
     lines += ["", "* initial state, a checkerboard down the column and along the far row"]
     lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0) for row in range(16)]
     lines += [stimulus.cell_state(f"xload_cell{k}", k % 2 == 0) for k in range(1, LOAD_COLUMNS + 1)]
-    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae)"
+    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(se_go) v(vvp)"
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {read_plan.stop_ns:g}n 0 1n uic",
@@ -144,15 +144,29 @@ def read_figures(table, read_plan, index, vdd):
     return split, (settled - clock) / NS
 
 
+def bitline_dip_mv(table, read_plan, index, vdd):
+    """Largest fall of the bitline that must stay high, from the edge, while the wordline is above 10%."""
+    cycle = read_plan.cycles[index]
+    edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
+    high = "bl" if cycle.expect else "blb"
+    times = table["time"]
+    window = (times >= edge) & (times <= stop) & (macro_post.column(table, "wl0") > 0.1 * vdd)
+    if not window.any():
+        raise macro_post.MeasureError(f"the wordline never opened in the read at {edge / NS:.1f} ns")
+    start = macro_post.value_at(table, high, edge)
+    return (start - float(macro_post.column(table, high)[window].min())) * 1000
+
+
 def code_figures(table, read_plan, vdd):
-    """For each code the worse split and the slower access of its two reads."""
+    """For each code the worse split, the slower access and the deeper bitline dip of its two reads."""
     result = {}
     for code in CODES:
         reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.group == f"code{code}"]
         if len(reads) != 2:
             raise macro_post.MeasureError(f"code {code} has {len(reads)} reads, not 2")
         pairs = [read_figures(table, read_plan, index, vdd) for index in reads]
-        result[code] = (min(split for split, _ in pairs), max(access for _, access in pairs))
+        dip = max(bitline_dip_mv(table, read_plan, index, vdd) for index in reads)
+        result[code] = (min(split for split, _ in pairs), max(access for _, access in pairs), dip)
     return result
 
 
@@ -167,22 +181,23 @@ def choose(figures):
 
 def main():
     try:
-        header = ngspice_run.environment_path("SIGNOFF_HEADER")
-        netlist = ngspice_run.environment_path("SIGNOFF_NETLIST")
-        folder = ngspice_run.environment_path("SIGNOFF_DIR")
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = ngspice_run.corner_environment()
+        listed = trim_table.corner_code()
         read_plan, trims = plan()
         ngspice_run.run(deck(read_plan, trims, header, netlist), folder, "trim", minutes=40)
         figures = code_figures(macro_post.read_table(folder / "trim.dat"), read_plan, vdd)
-    except (ngspice_run.BenchError, macro_post.MeasureError, KeyError, ValueError) as error:
+    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:
         raise SystemExit(f"trim.py: error: {error}") from None
     code = choose(figures)
     for each in CODES:
         print(f"split_code{each}_mv = {figures[each][0]:.4g}")
         print(f"access_code{each}_ns = {figures[each][1]:.4g}")
     print(f"trim_code = {code}")
+    print(f"table_code = {listed}")
+    print(f"code_mismatch = {abs(code - listed)}")
     print(f"split_mv = {figures[code][0]:.4g}")
     print(f"access_ns = {figures[code][1]:.4g}")
+    print(f"bitline_dip_mv = {figures[code][2]:.4g}")
 
 
 if __name__ == "__main__":

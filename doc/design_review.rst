@@ -160,3 +160,182 @@ stood, and each is now part of ``macro_rw``.
        100 MHz clock, or at an edge with no access pending.
      - ``macro_rw`` wakes 2 ns after an edge, and 6 ns after one with ce low
        at the next edge; row release at every corner
+
+3. Repairs from the review of the first cut
+-------------------------------------------
+
+A review of the first cut's netlists, benches and waveforms found the cases
+below. C1, C3 and C4 changed the architecture, so the changed plan was read
+once more (section 4) before it was built. Figures are from the schematic,
+from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The wordline stayed open while the sense amplifier fired, so every
+       read swung the bitlines fully and the tail pulled the high bitline
+       down by about 0.5 V with the cell still open. The restore of 16
+       bitlines pulled vvp to 90.7% of vdd at ff_hot.
+     - The read wordline closes once sae has fired (a flag in
+       ``sram_strobes``, held until the row enable falls); writes keep the
+       whole high phase. The dip of the high bitline is limited to 100 mV, so
+       that the access device on the cell's high side sees under a third of
+       its threshold and stays off, and the read SNM bench, with its
+       bitlines at vdd, still describes the read. Three repairs of the dip
+       were run (``doc/failures.rst`` 5.4) and none met it without losing the
+       sense amplifier.
+     - ``trim`` at ss_cold and fs_hot, both temperature ends, row
+       bitline_dip (pending, best 460 mV); ``macro_rw`` at every corner,
+       rows vvp_droop and vvc_droop
+   * - C2
+     - medium
+     - The sense amplifier was sized far past its offset: 8 um input and
+       latch pairs, about 17 fF of gate on each bitline.
+     - Input pair 4 um by 0.26 um in eight fingers. Trial runs showed that
+       the 8 um by 0.4 um latch pair sets the offset (``doc/failures.rst``
+       5.2), so it stays.
+     - ``sa_offset`` at tt, 50 samples, row sa_offset
+   * - C3
+     - medium
+     - The sense enable fired too late to trim (195 mV to 364 mV at code 0),
+       each code added about 240 mV, and the whole-macro benches ran a fixed
+       code 3.
+     - Taps after 0, 2, 4 and 6 stages of a chain of fast inverter pairs and
+       a two-level transmission-gate mux, with code 0 below 100 mV at the
+       slow corner. ``benches/trim_codes.csv`` gives the code of each corner
+       and temperature, the whole-macro benches run at it, and the trim bench
+       prints whether its pick equals it.
+     - ``trim`` at every corner and both temperature ends, rows trim_table and
+       trim_table_ends; ``tests/test_trim_offset.py``
+   * - C4
+     - high
+     - The wake figure came from a read issued while ready was low, release
+       was timed on rst_core_n alone, and rst_data_n rose about 1 ns after
+       rst_core_n, so an edge could start an access with the address and
+       data registers still in reset and write word 0.
+     - rst_data_n now rises first on release and falls about 1 ns late on
+       entry or reset; rst_core_n is the AND of run and rst_data_n, so it
+       falls at once and rises only after rst_data_n. ready is rst_core_n
+       through the held output stage. Release is the latest of rst_core_n,
+       rst_data_n, hold and clamp_on. The rule: an access may be issued at
+       any rising edge at least 7 ns after wake rises, and ce must be low at
+       every earlier edge.
+     - ``macro_rw``: one wake 7.0 ns ahead of an edge that writes word 3,
+       one 6.9 ns ahead, whose first access (a read) comes 16.9 ns after
+       wake; rows wake, release and retention at every corner;
+       ``tests/test_sequence.py``
+   * - C5
+     - medium
+     - CI took 84 minutes on 8 cores and could not land on 2 cores.
+     - Solver settings compared at every corner (``doc/solver.rst``); the
+       whole-macro benches are command benches that set their own options.
+     - CPU minutes of each bench in the README
+   * - C6
+     - low
+     - rst_core_n dipped to 0.86 V as 16 outputs rose; the precharge margin
+       was taken at 50% of pre_n; the README said dout holds until the next
+       read, while a reset clears it.
+     - rst_core_n has its own always-on driver (2 um by 0.3 um PMOS); the
+       margin is taken where pre_n is a PMOS threshold (0.3 V) below vdd;
+       the README says that a reset clears dout.
+     - ``macro_rw``, rows rw and precharge_after_wordline;
+       ``tests/test_macro_post.py``
+
+4. Findings of the review of the changed plan
+---------------------------------------------
+
+The plan with C1, C3 and C4 was read by one reviewer who had only the
+specification and the changed plan, and who ran no simulation. The changed
+plan then launched the sense enable through a weak inverter with switched MOS
+loads. The findings and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A switched-load delay is not the tapped inverter-chain delay with a
+       2-bit tap select that the specification asks for.
+     - Taps after 0, 2, 4 and 6 stages of an inverter chain and a
+       two-level transmission-gate mux, as built.
+     - ``trim`` at every corner, rows split, trim and read_access
+   * - V2
+     - medium
+     - A range of three 11 ps steps leaves about half a step of headroom at
+       ss_cold once wire loads and the other temperature end are counted.
+     - The tapped chain spans about 120 ps at tt, and code 3 is checked at
+       both temperature ends of every corner.
+     - ``trim`` at every corner and both temperature ends, rows trim and
+       trim_table_ends
+   * - V3
+     - medium
+     - rst_n released within tens of ps of an edge with ce high sets the
+       qualifying flip-flop inside its recovery window and can tear the
+       captured address.
+     - A pin rule, as for wake: an access may be issued at an edge at least
+       2 ns after rst_n rises. Not checked at the reset pins of the routed
+       controller, which has no flow yet.
+     - ``macro_rw`` releases rst_n 6 ns ahead of the next access, rows rw and
+       retention
+   * - V4
+     - medium
+     - Nothing held release within the 6.5 ns that the 7 ns rule needs.
+     - The release row (latest of the four release signals) is judged at
+       every corner.
+     - ``macro_rw``, row release
+   * - V5
+     - medium
+     - macro_rw's two wakes did not hold the rule's two cases.
+     - One wake 7.0 ns ahead of an edge that writes word 3, read back among
+       the retention reads; one 6.9 ns ahead, whose first access is a read
+       one period later and gives the wake figure.
+     - ``macro_rw``, rows wake and retention; ``tests/test_sequence.py``
+   * - V6
+     - medium
+     - No bench checks the order of the resets on their own.
+     - Not fixed as a bench of its own. macro_rw resets during a read and a
+       write and times the four release signals at each wake.
+     - ``macro_rw``, rows rw, retention and release
+   * - V7
+     - low
+     - At ss, 85 C the 1.5 ns release delay is shorter than the rest of the
+       vvp ramp, so an access at the first legal edge starts with vvp below
+       95% of vdd.
+     - Not fixed. The droop rows judge vvp and vvc during accesses at every
+       corner.
+     - ``macro_rw``, rows vvp_droop and vvc_droop
+   * - V8
+     - low
+     - A short rst_n pulse during a read can leave the read's data on dout.
+     - A pin rule: rst_n must stay low for at least 2 ns.
+     - README, pin table
+   * - V9
+     - low
+     - The read swing and read energy were claimed about twice too small.
+     - The README gives the figures measured on the built design.
+     - ``macro_power`` at tt, row active_power
+   * - V10
+     - low
+     - A split budget of 120 mV to 200 mV cannot hold, as the search stops at
+       the first code past 100 mV.
+     - The split after trim lies between 100 mV and one tap step above it.
+     - ``trim``, rows split and trim
+   * - V11
+     - low
+     - The changed plan's port lists and budget table disagreed.
+     - The README and the netlists give one port list.
+     - none

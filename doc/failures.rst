@@ -8,10 +8,13 @@ Design failures
 Each entry gives what failed, its cause and the fix. Entries that are still
 open say so, and stand in ``signoff/pending`` where a row is missed. Every
 figure below comes from a simulation of the schematic, with the kit's
-cparasitic as estimated wire loads, since no block is drawn yet. The run is
-the ``signoff sim`` bench named in the entry or in its section: bitcell_snm
-for section 1, trim and sa_offset for section 2, macro_rw for section 3 unless
-another bench is named, and for section 4 the bench that failed.
+cparasitic as estimated wire loads. The run is the ``signoff sim`` bench
+named in the entry or in its section: bitcell_snm for section 1, trim and
+sa_offset for section 2, macro_rw for section 3 unless another bench is
+named, for section 4 the bench that failed, and for section 5 the trim bench
+(``signoff sim signoff/sram16x16.toml trim --corner C``) at tt, ss_cold and
+ff_hot on a trial copy of the change, each at its corner's temperature and at
+-40 C and 85 C.
 
 1. Bitcell
 ----------
@@ -190,3 +193,67 @@ another bench is named, and for section 4 the bench that failed.
    ready and dout levels in power-down, 0.14 mV and 0.79 mV at ff_hot
    against 100 mV, looked to signoff like figures printed without their
    prefix. The macro_rw bench now lists both as printed in mV.
+
+5. Read path repairs
+--------------------
+
+5.1 Every read swung the bitlines fully
+   The wordline stayed open for the whole high phase, so the cell ran the low
+   bitline down to 0 V, and the sense amplifier's tail pulled the high bitline
+   down by about 0.5 V while the cell was still open. The restore of 16
+   bitlines on every read and the sense amplifiers' own charge pulled vvp to
+   90.7% of vdd at ff_hot. The read wordline now closes once sae has fired:
+   sae sets a flag in ``sram_strobes`` that holds until the row enable falls,
+   and the row enable is the NAND of the delayed row enable and the inverted
+   flag. Writes never raise sae, so a write's wordline stays on for the whole
+   high phase.
+
+5.2 Sense amplifier input pair larger than its offset needs
+   The 8 um by 0.26 um input pair put about 17 fF of gate on each bitline.
+   ``signoff sim ... sa_offset --corner tt --samples 20`` on three trial sizes
+   gave: input pair 4 um in eight fingers, 8.95 mV at 1 sigma (-29.0 mV to
+   24.7 mV for the mean and 3 sigma); input pair 2 um in four fingers,
+   10.5 mV; input 4 um with the latch pair halved to 4 um by 0.4 um and the
+   hold pair to 1 um, 11.6 mV (-37.3 mV). The first cut gave 9.2 mV, so the
+   latch pair, not the input pair, sets the offset. The input pair is now
+   4 um by 0.26 um in eight fingers and the latch pair stays 8 um by 0.4 um.
+
+5.3 Sense enable fired far past the split it needs
+   With the smaller input pair a bitline carries about 12 fF and the cell
+   moves it at roughly 5 V/ns, so the first cut's code 0 gave 580 mV to
+   685 mV of split at tt. A first repair launched the sense enable through a
+   weak inverter whose output took one to three switched MOS load units
+   (0.5 um by 0.5 um each): it placed code 0 at 88 mV (tt), 65 mV (ss_cold)
+   and 138 mV (ff_hot), about 50 mV a code, but it was no tapped inverter
+   chain, which the specification asks for, so it was replaced by a chain of
+   inverter pairs with taps after 0, 2, 4 and 6 stages. Behind a two-level
+   transmission-gate mux, code 0 still gave 157 mV to 264 mV, so the mux is
+   now one level of four transmission gates with decoded selects, and the
+   output buffer and driver are wider. Code 0 now gives 1.4 mV to 6.3 mV and
+   code 1 gives 130 mV to 199 mV at every corner and temperature end. A tap
+   step is one inverter pair, about 60 ps at tt, which is 300 mV to 400 mV of
+   split at this bitline slope, so code 2 and code 3 serve only as margin.
+
+5.4 High bitline dips while the read wordline is open
+   The sense amplifier's tail pulls its input pair's sources down by about
+   0.7 V as sae rises, and their gate capacitance couples the floating
+   bitlines down with them. Three repairs were run on the trim bench:
+
+   * wordline closed by sae (5.1): the high bitline fell 574 mV to 593 mV
+     at tt, 460 mV to 491 mV at ss_cold and 663 mV to 669 mV at ff_hot while
+     the wordline was still above 10% of vdd, because the close takes about
+     four gate delays after sae;
+   * wordline closed by the trimmed edge and sae held off by six inverters
+     behind it: the dip was 370 mV to 505 mV, and the wordline pulse could not
+     be made short enough to trim, since code 0 already gave 636 mV to 798 mV
+     of split;
+   * PMOS isolation between each bitline and its input gate, off as sae
+     rises, with the tail turned on two inverters later: the high bitline no
+     longer fell (it rose by 49 mV to 61 mV), but the sense amplifier stopped
+     resolving small inputs, as its floating input gates follow the falling
+     sources. ``sa_offset`` at tt left dq between the levels 1.4 ns after sae
+     in 15 of 20 samples. With the tail on sae itself, 12 of 20 failed.
+
+   The first is kept. The dip stays above its 100 mV row
+   (``bitline_dip``), which is pending with these records. The cell held its
+   word in every read of these runs and of ``macro_rw``.

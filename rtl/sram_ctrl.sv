@@ -14,8 +14,7 @@ module sram_ctrl (
     output logic [15:0] din_q,
     output logic        row_go,
     output logic        wr_go,
-    output logic        rd_go,
-    output logic        ready
+    output logic        rd_go
 );
 
     logic qual;
@@ -23,12 +22,10 @@ module sram_ctrl (
     logic write_clk;
     logic read_clk;
 
-    // Ready after reset
+    // Access qualifier
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) qual <= 1'b0;
         else        qual <= 1'b1;
-
-    assign ready = qual;
 
     // Clock gates
     // The gates latch ce and we while clk is low, so the enables need no flop.

@@ -1,8 +1,8 @@
 * =============================================================================
 * sram16x16.spice: 16 x 16 retention SRAM macro top
 * =============================================================================
+* The bit column comes from the bench, schematic or extracted.
 
-.include sram_column.spice
 .include sram_rows.spice
 .include ../build/netlist/sram_strobes.spice
 .include ../build/netlist/sram_se_delay.spice
@@ -32,7 +32,7 @@ xheader_p2 vdd vvp hdr_n sram_header
 xheader_c0 vddl vvc hdr_n sram_header
 xheader_c1 vddl vvc hdr_n sram_header
 
-* decoupling, 7 units on vvp and 3 on vvc
+* decoupling, 12 units on vvp and 5 on vvc
 xdecap_p0 vvp vss sram_decap
 xdecap_p1 vvp vss sram_decap
 xdecap_p2 vvp vss sram_decap
@@ -40,9 +40,16 @@ xdecap_p3 vvp vss sram_decap
 xdecap_p4 vvp vss sram_decap
 xdecap_p5 vvp vss sram_decap
 xdecap_p6 vvp vss sram_decap
+xdecap_p7 vvp vss sram_decap
+xdecap_p8 vvp vss sram_decap
+xdecap_p9 vvp vss sram_decap
+xdecap_p10 vvp vss sram_decap
+xdecap_p11 vvp vss sram_decap
 xdecap_c0 vvc vss sram_decap
 xdecap_c1 vvc vss sram_decap
 xdecap_c2 vvc vss sram_decap
+xdecap_c3 vvc vss sram_decap
+xdecap_c4 vvc vss sram_decap
 
 * -----------------------------------------------------------------------------
 * Controller and strobes
@@ -51,9 +58,9 @@ xctrl clk ce we addr3 addr2 addr1 addr0
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
 + rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0
 + din_q15 din_q14 din_q13 din_q12 din_q11 din_q10 din_q9 din_q8 din_q7 din_q6 din_q5 din_q4 din_q3 din_q2 din_q1 din_q0
-+ row_go wr_go rd_go ready_core vvc vss sram_ctrl
++ row_go wr_go rd_go vvc vss sram_ctrl
 
-xstrobes row_go wr_go rd_go pre_n row_en_n we_p se_go vvp vss sram_strobes
+xstrobes row_go wr_go rd_go sae pre_n row_en_n we_p se_go vvp vss sram_strobes
 xsense_delay se_go trim1 trim0 sae vvp vss sram_se_delay
 
 * strobe wires across 16 columns
@@ -161,5 +168,5 @@ xdout3  dq3  hold dout3  vvp vss sram_dout
 xdout2  dq2  hold dout2  vvp vss sram_dout
 xdout1  dq1  hold dout1  vvp vss sram_dout
 xdout0  dq0  hold dout0  vvp vss sram_dout
-xready ready_core hold ready vvp vss sram_dout
+xready rst_core_n hold ready vvp vss sram_dout
 .ends sram16x16

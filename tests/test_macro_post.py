@@ -106,21 +106,44 @@ def test_wake_time_known_answer():
     assert figure == pytest.approx(10 - 2 + 1.5 + 0.02 * 0.9 - 0.01, abs=0.03)
 
 
+def release_table(times, delays, late=None, late_ns=0.0):
+    """Wake-ups at 100 and 300 ns, each release signal delays[k] after its wake, one signal later still."""
+    table = {"time": times, "v(wake)": steps(times, VDD, [(50, 0), (100, VDD), (250, 0), (300, VDD)])}
+    for node, rising in macro_post.RELEASE_SIGNALS:
+        extra = late_ns if node == late else 0.0
+        on, off = (VDD, 0) if rising else (0, VDD)
+        table[f"v({node})"] = steps(times, on, [(50, off), (100 + delays[0] + extra, on),
+                                                (250, off), (300 + delays[1] + extra, on)])
+    return table
+
+
 def test_release_takes_the_later_wake_in_either_order():
     for delays in ((3.0, 5.0), (5.0, 3.0)):
         plan = wake_plan([100.0, 300.0])
-        times = grid(400)
-        table = {"time": times}
-        table["v(wake)"] = steps(times, VDD, [(50, 0), (100, VDD), (250, 0), (300, VDD)])
-        table["v(xdut.rst_core_n)"] = steps(times, VDD, [(50, 0), (100 + delays[0], VDD), (250, 0), (300 + delays[1], VDD)])
+        table = release_table(grid(400), delays)
         assert macro_post.release_ns(table, plan, VDD) == pytest.approx(5.0, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [node for node, _ in macro_post.RELEASE_SIGNALS])
+def test_release_waits_for_the_last_signal(late):
+    plan = wake_plan([100.0, 300.0])
+    table = release_table(grid(400), (3.0, 3.0), late=late, late_ns=1.5)
+    assert macro_post.release_ns(table, plan, VDD) == pytest.approx(4.5, abs=0.02)
 
 
 def test_release_that_never_comes_fails():
     plan = wake_plan([100.0])
     times = grid(200)
-    table = {"time": times, "v(wake)": steps(times, VDD, [(50, 0), (100, VDD)]),
-             "v(xdut.rst_core_n)": steps(times, VDD, [(50, 0)])}
+    table = release_table(times, (3.0, 3.0))
+    table["v(xdut.rst_data_n)"] = steps(times, VDD, [(50, 0)])
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.release_ns(table, plan, VDD)
+
+
+def test_release_without_a_signal_fails():
+    plan = wake_plan([100.0])
+    table = release_table(grid(200), (3.0, 3.0))
+    del table["v(xdut.clamp_on)"]
     with pytest.raises(macro_post.MeasureError):
         macro_post.release_ns(table, plan, VDD)
 
@@ -163,6 +186,20 @@ def test_precharge_after_wordline_known_answer_and_sign():
     assert macro_post.wordline_to_precharge_ps(good, plan, VDD) == pytest.approx(400, abs=25)
     early = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=0.80, precharge_ns=0.40)
     assert macro_post.wordline_to_precharge_ps(early, plan, VDD) < -350
+
+
+def test_precharge_is_timed_where_its_pmos_turns_on():
+    plan = read_plan([1, 2])
+    table = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=0.40, precharge_ns=0.80)
+    times = table["time"] / NS
+    ramp = numpy.full(times.shape, VDD)
+    for index in macro_post.accesses(plan):
+        start = plan.edge(index) + 5 + 0.80
+        inside = (times >= start) & (times < plan.edge(index) + 9.9)
+        ramp[inside] = numpy.clip(VDD * (1 - (times[inside] - start) / 1.2), 0, VDD)
+    table["v(xdut.pre_n)"] = ramp
+    # 1 V/ns from vdd: 0.3 V below vdd comes 0.3 ns after the ramp starts, half of vdd 0.6 ns after
+    assert macro_post.wordline_to_precharge_ps(table, plan, VDD) == pytest.approx(400 + 300, abs=25)
 
 
 # -----------------------------------------------------------------------------

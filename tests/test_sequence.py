@@ -44,3 +44,30 @@ def test_replay_catches_a_write_to_the_wrong_address():
 def test_writes_take_the_addresses_given():
     cycles = sequence.writes([0x1234, 0xABCD], "", [9, 3])
     assert [(c.addr, c.din, c.we) for c in cycles] == [(9, 0x1234, 1), (3, 0xABCD, 1)]
+
+
+def first_access_after(plan, rise):
+    return next(index for index, cycle in enumerate(plan.cycles)
+                if plan.edge(index) > rise and cycle.ce and cycle.clock)
+
+
+def test_wakes_meet_the_first_access_rule_at_both_ends():
+    plan = sequence.macro_rw()
+    leads = []
+    for rise in plan.wake_rises:
+        index = first_access_after(plan, rise)
+        leads.append((round(plan.edge(index) - rise, 6), plan.cycles[index].we))
+        early = [i for i, c in enumerate(plan.cycles) if rise < plan.edge(i) < plan.edge(index) and c.ce]
+        assert early == []
+    assert (sequence.WAKE_TO_ACCESS_NS, 1) in leads
+    assert (round(sequence.WAKE_TO_ACCESS_NS + sequence.PERIOD_NS - 0.1, 6), 0) in leads
+
+
+@pytest.mark.parametrize("code", [1, 2])
+def test_deck_sets_the_trim_pins_to_the_code(code):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import stimulus
+    text = stimulus.deck(sequence.macro_power(), code, ["header.spice", "column.spice"], "klu")
+    levels = {pin: text.split(f"v{pin}_source {pin}_source 0 pwl(0.0000n ")[1].split(")")[0] for pin in ("trim1", "trim0")}
+    assert levels == {"trim1": "{vdd}" if code & 2 else "0", "trim0": "{vdd}" if code & 1 else "0"}
+    assert '.include "header.spice"' in text and ".options klu" in text

@@ -12,17 +12,22 @@ import macro_post  # noqa: E402
 import ngspice_run  # noqa: E402
 import sa_offset  # noqa: E402
 import trim  # noqa: E402
+import trim_table as codes  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9
 
 
-def trim_table(splits, accesses, swap_sides=False):
-    """Reads at the far row: per code, (split of the 1, split of the 0) in mV and access times in ns."""
+def trim_table(splits, accesses, swap_sides=False, dips=None, late_dip_mv=0.0):
+    """Reads at the far row: per code, (split of the 1, split of the 0) in mV and access times in ns.
+
+    dips gives per code the dip of the bitline that stays high while the
+    wordline is open, and late_dip_mv a deeper one after the wordline closes.
+    """
     plan, _ = trim.plan()
     times = numpy.arange(0, plan.stop_ns + 0.005, 0.005) * NS
     table = {"time": times}
-    clk, sae, dout = [], [], []
+    clk, sae, dout, wordline = [], [], [], []
     bl, blb = numpy.full(times.shape, VDD), numpy.full(times.shape, VDD)
     order = {code: 0 for code in trim.CODES}
     for index, cycle in enumerate(plan.cycles):
@@ -34,13 +39,19 @@ def trim_table(splits, accesses, swap_sides=False):
         split, access = splits[code][order[code]], accesses[code][order[code]]
         order[code] += 1
         sae += [(edge + 1.0, VDD), (edge + 5.5, 0)]
+        wordline += [(edge + 0.4, VDD), (edge + 1.3, 0)]
         dout.append((edge + access, VDD if cycle.expect else 0))
         window = (times >= (edge + 0.5) * NS) & (times < (edge + 5) * NS)
         falling = blb if (cycle.expect == 1) != swap_sides else bl
         falling[window] = VDD - split / 1000
+        high = bl if falling is blb else blb
+        if dips:
+            high[(times >= (edge + 1.0) * NS) & (times < (edge + 1.2) * NS)] = VDD - dips[code][order[code] - 1] / 1000
+        high[(times >= (edge + 2.0) * NS) & (times < (edge + 2.2) * NS)] = VDD - late_dip_mv / 1000
     table["v(clk)"] = steps(times, 0, clk)
     table["v(sae)"] = steps(times, 0, sae)
     table["v(dout0)"] = steps(times, 0, dout)
+    table["v(wl0)"] = steps(times, 0, wordline)
     table["v(bl)"], table["v(blb)"] = bl, blb
     return table, plan
 
@@ -60,8 +71,24 @@ ACCESS = {0: (1.2, 1.3), 1: (1.5, 1.4), 2: (1.6, 1.6), 3: (1.8, 1.7)}
 def test_worse_split_and_slower_access_in_either_order():
     table, plan = trim_table(SPLITS, ACCESS)
     figures = trim.code_figures(table, plan, VDD)
-    assert figures[0] == pytest.approx((60, 1.3), abs=0.02)
-    assert figures[1] == pytest.approx((110, 1.5), abs=0.02)
+    assert figures[0] == pytest.approx((60, 1.3, 0), abs=0.02)
+    assert figures[1] == pytest.approx((110, 1.5, 0), abs=0.02)
+
+
+def test_deeper_dip_in_either_order_while_the_wordline_is_open():
+    dips = {0: (40, 90), 1: (90, 40), 2: (0, 0), 3: (0, 0)}
+    table, plan = trim_table(SPLITS, ACCESS, dips=dips, late_dip_mv=300)
+    figures = trim.code_figures(table, plan, VDD)
+    assert figures[0][2] == pytest.approx(90, abs=1)
+    assert figures[1][2] == pytest.approx(90, abs=1)
+    assert figures[2][2] == pytest.approx(0, abs=1)
+
+
+def test_a_read_whose_wordline_never_opens_fails():
+    table, plan = trim_table(SPLITS, ACCESS)
+    table["v(wl0)"] = numpy.zeros_like(table["time"])
+    with pytest.raises(macro_post.MeasureError):
+        trim.code_figures(table, plan, VDD)
 
 
 def test_smallest_code_that_reaches_the_split():
@@ -107,3 +134,67 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.environment_path("SIGNOFF_HEADER")
+
+
+# -----------------------------------------------------------------------------
+# Trim table
+# -----------------------------------------------------------------------------
+def write_table(folder, text):
+    path = folder / "codes.csv"
+    path.write_text(text)
+    return path
+
+
+def test_table_gives_the_code_of_corner_and_temperature(tmp_path):
+    path = write_table(tmp_path, "corner,temp,code\ntt,25,1\ntt,85,2\nss_cold,-40,3\n")
+    assert codes.code("tt", "25", path) == 1
+    assert codes.code("tt", "85.0", path) == 2
+    assert codes.code("ss_cold", -40, path) == 3
+
+
+@pytest.mark.parametrize("text", ["", "corner,temp\ntt,25\n", "corner,temp,code\ntt,25,4\n",
+                                  "corner,temp,code\ntt,25,one\n", "corner,temp,code\ntt,25,1\ntt,25,2\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    with pytest.raises(codes.TableError):
+        codes.code("tt", 25, write_table(tmp_path, text))
+
+
+def test_corner_missing_from_the_table_fails(tmp_path):
+    path = write_table(tmp_path, "corner,temp,code\ntt,25,1\n")
+    with pytest.raises(codes.TableError):
+        codes.code("ff_hot", 85, path)
+    with pytest.raises(codes.TableError):
+        codes.code("tt", 25, tmp_path / "absent.csv")
+
+
+def test_committed_table_covers_every_trim_run():
+    table = codes.read()
+    corners = {"tt": 25, "ss_cold": -40, "ff_hot": 85, "sf_cold": -40, "fs_hot": 85}
+    for corner, temp in corners.items():
+        for each in {temp, -40, 85}:
+            assert (corner, each) in table
+
+
+def test_corner_code_needs_the_corner(monkeypatch, tmp_path):
+    path = write_table(tmp_path, "corner,temp,code\ntt,25,2\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert codes.corner_code(path) == 2
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(codes.TableError):
+        codes.corner_code(path)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(codes.TableError):
+        codes.corner_code(path)
+
+
+def test_corner_environment_needs_a_supply(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* x\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert ngspice_run.corner_environment()[3] == pytest.approx(1.08)
+    monkeypatch.setenv("SIGNOFF_VDD", "")
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.corner_environment()

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+# =============================================================================
+# macro_run.py: whole-macro bench at the corner's trim code
+# =============================================================================
+"""python3 benches/macro_run.py BENCH
+
+Run through signoff as a command bench with cell = sram_column, so the column
+is the one that signoff gives (drawn and extracted once it has a layout). The
+deck is written from the bench's cycle plan with the trim pins at the code
+that the trim table gives for the corner, and the figures are printed from its
+waveforms.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro_post  # noqa: E402
+import ngspice_run  # noqa: E402
+import sequence  # noqa: E402
+import stimulus  # noqa: E402
+import trim_table  # noqa: E402
+
+TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
+
+# Solver settings of each bench (doc/solver.rst compares them at every corner)
+OPTIONS = {"macro_rw": "klu", "macro_power": "klu", "macro_leakage": "klu"}
+MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55}
+
+
+def includes(header, netlist):
+    text = Path(netlist).read_text()
+    found = ngspice_run.project_includes(text, ["sram16x16"], extra=[TOP])
+    return [str(header), str(netlist), os.path.expandvars(ngspice_run.KIT_CELLS)] + [line.split('"')[1] for line in found]
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in sequence.PLANS:
+        raise SystemExit(f"usage: macro_run.py {{{'|'.join(sequence.PLANS)}}}")
+    bench = argv[1]
+    try:
+        header, netlist, folder, vdd = ngspice_run.corner_environment()
+        code = trim_table.corner_code()
+        plan = sequence.PLANS[bench]()
+        deck = stimulus.deck(plan, code, includes(header, netlist), OPTIONS[bench])
+        ngspice_run.run(deck, folder, bench, minutes=MINUTES[bench])
+        results = macro_post.figures(bench, macro_post.read_table(Path(folder) / f"{bench}.dat"), vdd)
+    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:
+        raise SystemExit(f"macro_run.py: error: {error}") from None
+    print(f"trim_code = {code}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -16,19 +16,25 @@ and discharged in power-down.
 
 ```
  wake, rst_n ──► sram_power_ctrl (vdd) ──hdr_n──► sram_header ──► vvp, vvc
-                   │ clamp_on  hold  rst_core_n  rst_data_n   ▲ dis, rail sensing
+                   │ clamp_on  hold  rst_data_n, then rst_core_n (= ready)
                    ▼
- clk ce we addr din ──► sram_ctrl (sg13g2 cells on vvc) ──► ready
+ clk ce we addr din ──► sram_ctrl (sg13g2 cells on vvc)
                    │ addr_q  din_q  row_go  wr_go  rd_go
                    ▼
- sram_strobes (vvp): pre_n, row_en_n, we_p, se_go
-                   │
+ sram_strobes (vvp): pre_n, row_en_n, we_p, se_go; closes a read row once sae fires
+                   │                                         ▲ sae
  sram_rows: predecode, NOR3, wordline drivers ──wl[15:0]──► 16 x 16 array + dummies (vdd)
             sram_wl_clamp (vdd) on every wordline            │ bl, blb
                                                              ▼
- sram_se_delay (trim[1:0]) ──sae──► 16 x sram_column: precharge, write driver,
-                                     sense amp, output latch ──► sram_dout ──► dout[15:0]
+ sram_se_delay (taps, trim[1:0]) ──sae──► 16 x sram_column: precharge, write driver,
+                                          sense amp, output latch ──► sram_dout ──► dout[15:0]
 ```
+
+A read wordline closes once the sense amplifiers have fired, so a read moves
+the bitlines only by the split and the few gate delays of the close. A write
+keeps its wordline for the whole high phase. The sense enable is launched with
+the row enable and fires through a chain of inverter pairs with taps after 0,
+2, 4 and 6 stages, which the static pins trim1 and trim0 select.
 
 ## 2. Results
 
@@ -87,17 +93,61 @@ The pins below are those of the top subcircuit sram16x16
 | trim1, trim0 | input | static sense-enable delay code |
 | wake | input | 1 for operation, 0 for power-down with retention |
 | rst_n | input | controller reset, active low |
-| dout15..dout0 | output | read data, held until the next read, low while wake is 0 |
-| ready | output | high when an access is accepted at the next rising edge, low while wake is 0 |
+| dout15..dout0 | output | read data, held until the next read or a reset, low while wake is 0 |
+| ready | output | high once the controller has left reset, so an access is accepted at the next rising edge; low during a reset and while wake is 0 |
 | vdd | supply | array, clamps, always-on gates, periphery header |
 | vddl | supply | controller header, tied to vdd on chip and kept apart for power measurement |
 | vss | ground | |
 
-wake must rise within 2 ns after a rising clock edge, or ce must stay low until
-ready is high, so that the release of the controller reset (at most 7 ns
-after wake) never meets a clock edge with an access pending.
+The first access after wake or reset follows two rules, which hold at any
+phase of the clock.
 
-## 4. Getting started
+| Rule | Value |
+|---|---|
+| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 7 ns |
+| t_rst: an access may be issued at a rising edge at least this long after rst_n rises | 2 ns |
+| shortest rst_n pulse | 2 ns |
+
+Release (the last of the controller reset, the data-register reset, the
+output hold and the wordline clamps) comes at most 6.5 ns after wake, so ready
+is high before the first edge that t_wake allows. The data registers leave
+reset before the access flip-flop does, so no edge can start an access while
+the address or data is still held in reset. The edge that first sets the
+access flip-flop starts its access about 0.17 ns late and is otherwise whole.
+
+## 4. Trim
+
+The sense-enable delay is set by the static pins trim1 and trim0 (code 0 to
+3), which select the tap after 0, 2, 4 or 6 inverter stages. At each corner
+the trim bench reads a 1 and a 0 from the far row at every code and picks the
+smallest code whose worse split reaches 100 mV; split and access time are
+taken at that code, and the offset is measured without trim. The table below
+gives the code that the search picked at each corner and temperature, and the
+split and access time at that code. The figures come from
+`signoff sim signoff/sram16x16.toml trim --corner C` on the schematic column
+(with estimated wire loads) of the commit that added this table.
+`benches/trim_codes.csv` holds the same codes for the benches, and the rows
+trim_table and trim_table_ends fail where the search picks another.
+
+| Corner | Temperature | Code | Split at code 0 | Split at the code | Split at code 3 | Access |
+|---|---|---|---|---|---|---|
+| tt | 25 C | 1 | 3.5 mV | 159.9 mV | 771.0 mV | 1.670 ns |
+| tt | -40 C | 1 | 4.4 mV | 181.6 mV | 815.8 mV | 1.617 ns |
+| tt | 85 C | 1 | 3.9 mV | 148.2 mV | 737.4 mV | 1.725 ns |
+| ss_cold | -40 C | 1 | 1.4 mV | 154.7 mV | 725.6 mV | 2.630 ns |
+| ss_cold | 85 C | 1 | 1.7 mV | 129.9 mV | 670.9 mV | 2.670 ns |
+| ff_hot | 85 C | 1 | 6.3 mV | 160.7 mV | 767.5 mV | 1.225 ns |
+| ff_hot | -40 C | 1 | 4.1 mV | 186.5 mV | 849.4 mV | 1.102 ns |
+| sf_cold | -40 C | 1 | 1.6 mV | 158.1 mV | 700.3 mV | 2.088 ns |
+| sf_cold | 85 C | 1 | 1.7 mV | 130.8 mV | 635.7 mV | 2.121 ns |
+| fs_hot | 85 C | 1 | 5.8 mV | 155.9 mV | 733.8 mV | 2.152 ns |
+| fs_hot | -40 C | 1 | 5.6 mV | 198.2 mV | 823.1 mV | 2.096 ns |
+
+One tap step is an inverter pair (about 60 ps at tt), and a bitline moves at
+about 5 V/ns at the start of a read, so code 2 gives 420 mV to 580 mV. Code 1
+is the only code that meets 100 mV without a large excess, at every corner.
+
+## 5. Getting started
 
 The project needs the machine's EDA tools: ngspice 45 with the kit's OSDI
 models, xschem, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -115,15 +165,25 @@ corner, prints the chosen code, split and access time in a few minutes:
 
     make read-path
 
+The drawn column and the project's own check of two layout rules (LU.b and
+the wide-metal spacing rules) on it:
+
+    make layout layout-rules
+
 The tests, the project's own and then `signoff run` whole on each
 configuration in `signoff/`:
 
     make check
 
+Each block's shortest bench at the crossings of the operating ranges, outside
+CI, with its results in `build/crossings/`:
+
+    make crossings
+
 `.ci/run` does the set-up, the build and `make check`, and prints
 `signoff/pending`.
 
-## 5. Layout of the sources
+## 6. Layout of the sources
 
 | Folder | Contents |
 |---|---|
@@ -131,12 +191,14 @@ configuration in `signoff/`:
 | `xschem/` | xschem schematics generated from `schematic/` by `tools/schematic.py` |
 | `spice/` | hand-written column, row set and top |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
-| `benches/` | ngspice decks, their generator and the measurement scripts |
+| `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
+| `layout/` | Magic Tcl script of the drawn column and the layout-rule check |
+| `make/` | make rules of the controller, the layout and the layout-rule check |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | tests of the measurement code, cases and planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, solver settings and the column layout plot |
 
-## 6. Run records
+## 7. Run records
 
 The records below come from the CI run of commit 45d1ce7 on 2026-12-25,
 on a machine with 8 cores, and the device count from `make count` on the
