@@ -194,6 +194,20 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    against 100 mV, looked to signoff like figures printed without their
    prefix. The macro_rw bench now lists both as printed in mV.
 
+4.11 Looser tolerance stalls at the cold corners
+   ``macro_rw`` with gear integration at ``reltol = 1e-3`` and KLU stopped
+   with 'timestep too small' on vdd at 2.29 ns at ss_cold and at 1.97 ns at
+   sf_cold, while the run settles from its held cell states. The benches keep
+   ``reltol = 1e-4`` and add KLU (``doc/solver.rst``).
+
+4.12 Offset decisions read before the drawn sense amplifier had decided
+   ``sa_offset`` read dq 1.4 ns after sae. On the extracted column, whose
+   sense nodes carry about 15 fF of wiring, an input within about a millivolt
+   of the trip point was still deciding then (dq at 0.865 V for 1.76 mV), so
+   14 of 50 mismatch samples gave no value. The bench now reads dq 3 ns after
+   sae, the time that a read leaves the sense amplifier before its reset at
+   the falling clock edge.
+
 5. Read path repairs
 --------------------
 
@@ -229,10 +243,12 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    inverter pairs with taps after 0, 2, 4 and 6 stages. Behind a two-level
    transmission-gate mux, code 0 still gave 157 mV to 264 mV, so the mux is
    now one level of four transmission gates with decoded selects, and the
-   output buffer and driver are wider. Code 0 now gives 1.4 mV to 6.3 mV and
-   code 1 gives 130 mV to 199 mV at every corner and temperature end. A tap
-   step is one inverter pair, about 60 ps at tt, which is 300 mV to 400 mV of
-   split at this bitline slope, so code 2 and code 3 serve only as margin.
+   output buffer and driver are wider. Code 0 now gives 0.9 mV to 4.3 mV,
+   code 1 gives 83.5 mV to 132 mV and code 2 gives 286 mV to 404 mV over
+   the corners and temperature ends, so the search picks code 1, or code 2 at
+   85 C at tt, ss_cold and sf_cold. A tap step is one inverter pair, about
+   60 ps at tt and 250 mV of split at this bitline slope, which is as fine as
+   a tap of the chain can be.
 
 5.4 High bitline dips while the read wordline is open
    The sense amplifier's tail pulls its input pair's sources down by about

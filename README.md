@@ -124,28 +124,30 @@ smallest code whose worse split reaches 100 mV; split and access time are
 taken at that code, and the offset is measured without trim. The table below
 gives the code that the search picked at each corner and temperature, and the
 split and access time at that code. The figures come from
-`signoff sim signoff/sram16x16.toml trim --corner C` on the schematic column
-(with estimated wire loads) of the commit that added this table.
+`signoff sim signoff/sram16x16.toml trim --corner C` on the schematic column,
+with estimated wire loads, of the commit that added this table.
 `benches/trim_codes.csv` holds the same codes for the benches, and the rows
 trim_table and trim_table_ends fail where the search picks another.
 
-| Corner | Temperature | Code | Split at code 0 | Split at the code | Split at code 3 | Access |
-|---|---|---|---|---|---|---|
-| tt | 25 C | 1 | 3.5 mV | 159.9 mV | 771.0 mV | 1.670 ns |
-| tt | -40 C | 1 | 4.4 mV | 181.6 mV | 815.8 mV | 1.617 ns |
-| tt | 85 C | 1 | 3.9 mV | 148.2 mV | 737.4 mV | 1.725 ns |
-| ss_cold | -40 C | 1 | 1.4 mV | 154.7 mV | 725.6 mV | 2.630 ns |
-| ss_cold | 85 C | 1 | 1.7 mV | 129.9 mV | 670.9 mV | 2.670 ns |
-| ff_hot | 85 C | 1 | 6.3 mV | 160.7 mV | 767.5 mV | 1.225 ns |
-| ff_hot | -40 C | 1 | 4.1 mV | 186.5 mV | 849.4 mV | 1.102 ns |
-| sf_cold | -40 C | 1 | 1.6 mV | 158.1 mV | 700.3 mV | 2.088 ns |
-| sf_cold | 85 C | 1 | 1.7 mV | 130.8 mV | 635.7 mV | 2.121 ns |
-| fs_hot | 85 C | 1 | 5.8 mV | 155.9 mV | 733.8 mV | 2.152 ns |
-| fs_hot | -40 C | 1 | 5.6 mV | 198.2 mV | 823.1 mV | 2.096 ns |
+| Corner | Temperature | Code | Split at code 0 | Split at code 1 | Split at code 2 | Split at the code | Access |
+|---|---|---|---|---|---|---|---|
+| tt | 25 C | 1 | 2.0 mV | 105.6 mV | 349.9 mV | 105.6 mV | 1.647 ns |
+| tt | -40 C | 1 | 2.9 mV | 122.3 mV | 376.4 mV | 122.3 mV | 1.590 ns |
+| tt | 85 C | 2 | 2.6 mV | 98.6 mV | 332.4 mV | 332.4 mV | 1.767 ns |
+| ss_cold | -40 C | 1 | 0.9 mV | 100.8 mV | 323.3 mV | 100.8 mV | 2.570 ns |
+| ss_cold | 85 C | 2 | 1.2 mV | 83.5 mV | 290.8 mV | 290.8 mV | 2.723 ns |
+| ff_hot | 85 C | 1 | 4.3 mV | 111.4 mV | 362.9 mV | 111.4 mV | 1.212 ns |
+| ff_hot | -40 C | 1 | 2.8 mV | 128.2 mV | 404.2 mV | 128.2 mV | 1.086 ns |
+| sf_cold | -40 C | 1 | 1.1 mV | 105.8 mV | 320.1 mV | 105.8 mV | 2.043 ns |
+| sf_cold | 85 C | 2 | 1.5 mV | 87.1 mV | 285.9 mV | 285.9 mV | 2.167 ns |
+| fs_hot | 85 C | 1 | 3.9 mV | 104.3 mV | 339.6 mV | 104.3 mV | 2.125 ns |
+| fs_hot | -40 C | 1 | 3.6 mV | 132.1 mV | 399.4 mV | 132.1 mV | 2.062 ns |
 
-One tap step is an inverter pair (about 60 ps at tt), and a bitline moves at
-about 5 V/ns at the start of a read, so code 2 gives 420 mV to 580 mV. Code 1
-is the only code that meets 100 mV without a large excess, at every corner.
+One tap step is an inverter pair, about 60 ps at tt, and a bitline moves at
+about 4 V/ns at the start of a read, so a step is about 250 mV of split. Code 1
+clears 100 mV by less than 1 mV at ss_cold, -40 C, and misses it by up to
+17 mV at 85 C, where code 2 is picked. A finer step would need a delay element
+other than a tap of the chain.
 
 ## 5. Getting started
 
