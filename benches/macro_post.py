@@ -169,12 +169,16 @@ def row_margin_ps(table, plan, vdd):
 
 
 def wordline_to_precharge_ps(table, plan, vdd):
-    """Last wordline below 10% of vdd to precharge turning on (pre_n a PMOS threshold below vdd)."""
+    """Last wordline below 10% of vdd to precharge turning on (pre_n a PMOS threshold below vdd).
+
+    A read wordline closes once sae has fired, ahead of the falling clock
+    edge, so the wordline is timed over the whole cycle.
+    """
     worst = None
     for index in accesses(plan):
         fall = (plan.edge(index) + sequence.PERIOD_NS / 2) * NS
         stop = plan.edge(index + 1) * NS
-        low = [time for node in WORDLINES for time in crossings(table, node, 0.1 * vdd, False, fall, stop)]
+        low = [time for node in WORDLINES for time in crossings(table, node, 0.1 * vdd, False, plan.edge(index) * NS, stop)]
         if not low:
             raise MeasureError(f"no wordline fell after the access at {plan.edge(index):.1f} ns")
         precharge = first_crossing(table, "xdut.pre_n", vdd - PRECHARGE_TURN_ON_V, False, fall, stop, "precharge")

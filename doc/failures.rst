@@ -128,6 +128,13 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    switches (its latch and inner nodes, about 60 fF a side), so the rows
    vvp_droop and vvc_droop stay open with their figures.
 
+   With the read wordline closed once sae has fired (5.1), 12 decoupling
+   units on vvp and 5 on vvc, ``macro_rw`` gives 93.1% and 94.0% at ff_hot
+   and 93.8% and 94.5% at tt. The remaining vvp dip comes about 1.8 ns into a
+   read, as the sense amplifiers fire and 16 outputs drive their loads, and
+   the vvc dips come at the clock edges. Release already reaches 6.74 ns at
+   fs_hot, so more decoupling was not added.
+
 4. Benches
 ----------
 
@@ -273,3 +280,21 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    The first is kept. The dip stays above its 100 mV row
    (``bitline_dip``), which is pending with these records. The cell held its
    word in every read of these runs and of ``macro_rw``.
+
+5.5 Precharge margin measured after the falling edge only
+   The wordline-to-precharge figure looked for the wordline's fall after the
+   falling clock edge, but a read wordline now closes once sae has fired, well
+   before it. The first CI run with the self-timed wordline therefore found no
+   fall in the first read and gave no macro_rw figure at any corner. The
+   wordline is now timed over the whole cycle, and a test holds a read
+   wordline that closes 2 ns into the cycle.
+
+5.6 Release late at slow devices and 85 C
+   ``signoff sim ... macro_rw --corner ss_cold --at temp=85`` (a crossing of
+   the ranges, outside CI) released clamp_on at 7.31 ns, rst_data_n at
+   7.39 ns, hold at 7.42 ns and rst_core_n at 7.94 ns after wake. The write at
+   the edge 7 ns after wake was therefore ignored, and word 3 read back its
+   old value (16 retention errors). The read and write of the checkerboard had
+   no error there. rst_core_n lags rst_data_n by about 0.5 ns through its
+   2 um by 0.3 um pull-up, and the release delay itself is what the vvp ramp
+   needs at this crossing. This is open, with the release row.

@@ -188,6 +188,13 @@ def test_precharge_after_wordline_known_answer_and_sign():
     assert macro_post.wordline_to_precharge_ps(early, plan, VDD) < -350
 
 
+def test_read_wordline_closed_before_the_clock_falls():
+    plan = read_plan([1, 2])
+    table = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=-3.0, precharge_ns=0.80)
+    # wordline low 2 ns into the cycle, precharge on 0.8 ns after the falling edge
+    assert macro_post.wordline_to_precharge_ps(table, plan, VDD) == pytest.approx(3800, abs=25)
+
+
 def test_precharge_is_timed_where_its_pmos_turns_on():
     plan = read_plan([1, 2])
     table = strobe_table(plan, enable_ns=0.5, predecode_ns=0.3, wordline_low_ns=0.40, precharge_ns=0.80)

@@ -109,8 +109,11 @@ phase of the clock.
 | shortest rst_n pulse | 2 ns |
 
 Release (the last of the controller reset, the data-register reset, the
-output hold and the wordline clamps) comes at most 6.5 ns after wake, so ready
-is high before the first edge that t_wake allows. The data registers leave
+output hold and the wordline clamps) must come at most 6.5 ns after wake, so
+that ready is high before the first edge that t_wake allows. It comes 6.74 ns
+after wake at fs_hot, so this row is still open (`signoff/pending`), and at
+slow devices, 1.08 V and 85 C it comes 7.94 ns after wake, so the write at the
+first edge that t_wake allows was ignored there. The data registers leave
 reset before the access flip-flop does, so no edge can start an access while
 the address or data is still held in reset. The edge that first sets the
 access flip-flop starts its access about 0.17 ns late and is otherwise whole.
