@@ -107,6 +107,8 @@ def deck(read_plan, trims, header, netlist):
               f"xrows addr_q3 addr_q2 addr_q1 addr_q0 row_en_n clamp_on {wordlines} vvp 0 sram_rows",
               "", "* the measured column, bit 0",
               f"xcolumn {wordlines} pre_n we_p din_q0 sae rst_core_n dq0 bl blb vdd vvp 0 sram_column",
+              "xwire_bl  bl  0 cparasitic c=4f",
+              "xwire_blb blb 0 cparasitic c=4f",
               "xdout dq0 hold dout0 vvp 0 sram_dout",
               "cload_dout0 dout0 0 10f",
               "", "* loads of the other 15 bits on the far wordline and the strobes"]

@@ -132,8 +132,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    units on vvp and 5 on vvc, ``macro_rw`` gives 93.1% and 94.0% at ff_hot
    and 93.8% and 94.5% at tt. The remaining vvp dip comes about 1.8 ns into a
    read, as the sense amplifiers fire and 16 outputs drive their loads, and
-   the vvc dips come at the clock edges. Release already reaches 6.74 ns at
-   fs_hot, so more decoupling was not added.
+   the vvc dips come at the clock edges. Release already reaches 6.75 ns at
+   ss_cold, so more decoupling was not added.
 
 4. Benches
 ----------

@@ -111,6 +111,40 @@ xcolumn1  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 xcolumn0  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n we_p din_q0 sae rst_core_n dq0 bl0 blb0 vdd vvp vss sram_column
 
+* bitline wire loads, an estimate for a Metal2 run of 18 cells and the periphery
+xwire_bl15 bl15 vss cparasitic c=4f
+xwire_blb15 blb15 vss cparasitic c=4f
+xwire_bl14 bl14 vss cparasitic c=4f
+xwire_blb14 blb14 vss cparasitic c=4f
+xwire_bl13 bl13 vss cparasitic c=4f
+xwire_blb13 blb13 vss cparasitic c=4f
+xwire_bl12 bl12 vss cparasitic c=4f
+xwire_blb12 blb12 vss cparasitic c=4f
+xwire_bl11 bl11 vss cparasitic c=4f
+xwire_blb11 blb11 vss cparasitic c=4f
+xwire_bl10 bl10 vss cparasitic c=4f
+xwire_blb10 blb10 vss cparasitic c=4f
+xwire_bl9  bl9  vss cparasitic c=4f
+xwire_blb9  blb9  vss cparasitic c=4f
+xwire_bl8  bl8  vss cparasitic c=4f
+xwire_blb8  blb8  vss cparasitic c=4f
+xwire_bl7  bl7  vss cparasitic c=4f
+xwire_blb7  blb7  vss cparasitic c=4f
+xwire_bl6  bl6  vss cparasitic c=4f
+xwire_blb6  blb6  vss cparasitic c=4f
+xwire_bl5  bl5  vss cparasitic c=4f
+xwire_blb5  blb5  vss cparasitic c=4f
+xwire_bl4  bl4  vss cparasitic c=4f
+xwire_blb4  blb4  vss cparasitic c=4f
+xwire_bl3  bl3  vss cparasitic c=4f
+xwire_blb3  blb3  vss cparasitic c=4f
+xwire_bl2  bl2  vss cparasitic c=4f
+xwire_blb2  blb2  vss cparasitic c=4f
+xwire_bl1  bl1  vss cparasitic c=4f
+xwire_blb1  blb1  vss cparasitic c=4f
+xwire_bl0  bl0  vss cparasitic c=4f
+xwire_blb0  blb0  vss cparasitic c=4f
+
 * dummy columns
 xdummy_left0  vdd vss sram_dummy_cell
 xdummy_left1  vdd vss sram_dummy_cell

@@ -1,8 +1,8 @@
 * =============================================================================
 * sram_column.spice: one bit column, the drawn core
 * =============================================================================
-* Row 0 is farthest from the sense amplifier. Bitline wire loads are
-* estimates for a Metal2 run of 18 cells and the periphery.
+* Row 0 is farthest from the sense amplifier. This is the drawn column's
+* schematic, so its bitline wire loads sit at the level above.
 
 .include ../build/netlist/sram_bitcell.spice
 .include ../build/netlist/sram_dummy_cell.spice
@@ -35,10 +35,6 @@ xcell12 bl blb wl12 vdd vss sram_bitcell
 xcell13 bl blb wl13 vdd vss sram_bitcell
 xcell14 bl blb wl14 vdd vss sram_bitcell
 xcell15 bl blb wl15 vdd vss sram_bitcell
-
-* bitline wire
-xwire_bl  bl  vss cparasitic c=4f
-xwire_blb blb vss cparasitic c=4f
 
 * periphery
 xprecharge bl blb pre_n vvp sram_precharge

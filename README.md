@@ -110,8 +110,8 @@ phase of the clock.
 
 Release (the last of the controller reset, the data-register reset, the
 output hold and the wordline clamps) must come at most 6.5 ns after wake, so
-that ready is high before the first edge that t_wake allows. It comes 6.74 ns
-after wake at fs_hot, so this row is still open (`signoff/pending`), and at
+that ready is high before the first edge that t_wake allows. It comes 6.75 ns
+after wake at ss_cold and 6.74 ns at fs_hot, so this row is still open (`signoff/pending`), and at
 slow devices, 1.08 V and 85 C it comes 7.94 ns after wake, so the write at the
 first edge that t_wake allows was ignored there. The data registers leave
 reset before the access flip-flop does, so no edge can start an access while
