@@ -24,7 +24,7 @@ import trim_table  # noqa: E402
 
 TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
 
-# Solver settings of each bench (doc/solver.rst compares them at every corner)
+# Solver settings of each bench (doc/solver.rst records the comparison)
 OPTIONS = {"macro_rw": "klu", "macro_power": "klu", "macro_leakage": "klu"}
 MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55}
 

@@ -193,8 +193,9 @@ from the runs named in the last column.
        were run (``doc/failures.rst`` 5.4) and none met it without losing the
        sense amplifier.
      - ``trim`` at ss_cold and fs_hot, both temperature ends, row
-       bitline_dip (pending, best 460 mV); ``macro_rw`` at every corner,
-       rows vvp_droop and vvc_droop
+       bitline_dip (open, 440 mV at fs_hot, 85 C); ``macro_rw`` at every
+       corner, rows vvp_droop and vvc_droop (open, 93.1% and 94.0% at
+       ff_hot)
    * - C2
      - medium
      - The sense amplifier was sized far past its offset: 8 um input and
@@ -230,13 +231,17 @@ from the runs named in the last column.
        every earlier edge.
      - ``macro_rw``: one wake 7.0 ns ahead of an edge that writes word 3,
        one 6.9 ns ahead, whose first access (a read) comes 16.9 ns after
-       wake; rows wake, release and retention at every corner;
-       ``tests/test_sequence.py``
+       wake; rows wake (19.63 ns at ss_cold) and retention at every corner,
+       and row release, open at 6.75 ns (ss_cold) against 6.5 ns; the
+       crossing at ss, 85 C released at 7.94 ns and lost the write
+       (``doc/failures.rst`` 5.6); ``tests/test_sequence.py``
    * - C5
      - medium
      - CI took 84 minutes on 8 cores and could not land on 2 cores.
-     - Solver settings compared at every corner (``doc/solver.rst``); the
-       whole-macro benches are command benches that set their own options.
+     - A looser tolerance stalled at the cold corners (``doc/solver.rst``),
+       so the benches keep gear at 1e-4 and add KLU. The whole run still
+       takes about 400 CPU minutes, twice the 200 of the target, and this
+       stays open.
      - CPU minutes of each bench in the README
    * - C6
      - low
@@ -277,7 +282,7 @@ loads. The findings and what was done with each are below.
      - medium
      - A range of three 11 ps steps leaves about half a step of headroom at
        ss_cold once wire loads and the other temperature end are counted.
-     - The tapped chain spans about 120 ps at tt, and code 3 is checked at
+     - The tapped chain spans about 160 ps at tt, and code 3 is checked at
        both temperature ends of every corner.
      - ``trim`` at every corner and both temperature ends, rows trim and
        trim_table_ends
@@ -295,7 +300,8 @@ loads. The findings and what was done with each are below.
      - medium
      - Nothing held release within the 6.5 ns that the 7 ns rule needs.
      - The release row (latest of the four release signals) is judged at
-       every corner.
+       every corner against 6.5 ns. It is missed (6.75 ns at ss_cold) and
+       open.
      - ``macro_rw``, row release
    * - V5
      - medium

@@ -44,7 +44,13 @@ with the netlists of this commit.
 
 The looser tolerance fails where the run starts from held cell states with
 ``uic`` at the cold corners (``doc/failures.rst`` 4.2 and 4.7 met the same
-stall), so it is not used. KLU alone gave identical figures on a 121 ns cut
-of the power bench at tt and ran 1.08 times faster. Trapezoidal integration
-with KLU (1.46 times faster on that cut, reads 9 ps to 11 ps later) was not
-run at the other corners, and is not used.
+stall), so it is not used. An earlier measurement on the first cut, a 121 ns
+cut of the power bench at tt, gave identical figures with KLU alone and a run
+1.08 times faster, and with trapezoidal integration and KLU a run 1.46 times
+faster whose reads came 9 ps to 11 ps later. Trapezoidal integration was not
+run at the other corners, so it is not used.
+
+The whole CI run therefore still takes about 400 CPU minutes (README,
+section 7), twice the 200 CPU minutes that would let it land on a 2-core
+machine within 120 minutes. The five macro_rw runs take 60 CPU minutes each
+and the fifteen trim runs about 85 together.

@@ -40,43 +40,65 @@ the row enable and fires through a chain of inverter pairs with taps after 0,
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit 45d1ce7 on 2026-12-25 (`signoff run signoff/sram16x16.toml`, inside
-`.ci/run`), whose netlists are those of the present design. Every figure is
-from the schematic, with the kit's cparasitic as estimated wire loads, since
-no block is drawn yet. Rows still open stand in `signoff/pending`.
+commit f69e6a8 on 2026-12-25 (`signoff run signoff/sram16x16.toml` inside
+`.ci/run`). They are from the schematic, with the kit's cparasitic as
+estimated wire loads: the column is drawn and extracted (section 2.1), but
+the macro's benches still simulate its schematic, which stands in
+`signoff/pending` as column_in_macro. Rows still open stand there too.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | rw_typical, checkerboard and inverse at 100 MHz (bit errors) | at most 0 | 0 | tt | met |
 | rw, the same at every corner (bit errors) | at most 0 | 0 | all five corners | met |
 | retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | all five corners | met |
-| wake, wake to first valid read data | at most 20 ns | 17.31 ns | ss_cold | met |
-| pd_leakage, whole macro in power-down | at most 500 nA | 411.3 nA | ff_hot | met |
-| pd_leakage_stretch | at most 300 nA | 411.3 nA | ff_hot | missed (stretch goal) |
-| active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.173 mW | tt | met |
+| wake, wake to first valid read data | at most 20 ns | 19.63 ns | ss_cold | met |
+| pd_leakage, whole macro in power-down | at most 500 nA | 413.3 nA | ff_hot | met |
+| pd_leakage_stretch | at most 300 nA | 413.3 nA | ff_hot | missed (stretch goal) |
+| active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.164 mW | tt | met |
 | read_snm, bitcell read SNM | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
 | read_snm_mismatch, least of 100 samples | at least 80 mV | 165.4 mV | tt | met |
-| split, bitline split at sense enable after trim | at least 100 mV | 238.2 mV | ss_cold, 85 C | met |
-| trim, split after the trim search | at least 100 mV | 235.1 mV | sf_cold | met |
-| read_access, clock to valid dout after trim | at most 5 ns | 2.785 ns | ss_cold, 85 C | met |
-| read_access_stretch | at most 3.5 ns | 2.785 ns | ss_cold, 85 C | met (stretch goal) |
-| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -26.8 mV to 28.3 mV | tt | met |
+| split, bitline split at sense enable after trim | at least 100 mV | 100.8 mV | ss_cold, -40 C | met |
+| trim, split after the trim search | at least 100 mV | 100.8 mV | ss_cold | met |
+| read_access, clock to valid dout after trim | at most 5 ns | 2.723 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.5 ns | 2.723 ns | ss_cold, 85 C | met (stretch goal) |
+| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -31.0 mV to 32.8 mV | tt | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
 
 The rows of the project's own configuration hold the margins of the design
-review. Both droop rows are still open (doc/failures.rst, 3.7).
+reviews (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| row_enable_margin (DR2) | at least 100 ps | 404.6 ps | ff_hot | met |
-| precharge_after_wordline (DR4) | at least 20 ps | 198.0 ps | ff_hot | met |
-| rail_discharged (DR6) | at most 60 mV | 20.9 mV | ff_hot | met |
-| release (DR7, DR13, R3) | at most 7 ns | 5.39 ns | fs_hot | met |
-| ready_held (DR8) | at most 100 mV | 0.14 mV | ff_hot | met |
-| dout_held | at most 100 mV | 0.79 mV | ff_hot | met |
-| vvp_droop (DR11) | at least 95% | 90.7% | ff_hot | missed, open |
-| vvc_droop (DR11) | at least 95% | 91.3% | ff_hot | missed, open |
+| row_enable_margin (DR2) | at least 100 ps | 421.3 ps | ff_hot | met |
+| precharge_after_wordline (DR4, C6) | at least 20 ps | 119.7 ps | ss_cold | met |
+| rail_discharged (DR6) | at most 60 mV | 12.3 mV | ff_hot | met |
+| release (DR7, DR13, C4, V4) | at most 6.5 ns | 6.75 ns | ss_cold | missed, open |
+| ready_held (DR8) | at most 100 mV | 0.06 mV | ff_hot | met |
+| dout_held | at most 100 mV | 0.87 mV | ff_hot | met |
+| vvp_droop (DR11, C1) | at least 95% | 93.1% | ff_hot | missed, open |
+| vvc_droop (DR11) | at least 95% | 94.0% | ff_hot | missed, open |
+| bitline_dip (C1) | at most 100 mV | 440 mV | fs_hot, 85 C | missed, open |
+| trim_table, trim_table_ends (C3) | pick equals the table | 0 mismatches | every corner and temperature end | met |
 | power_reads | at most 0 | 0 | tt | met |
+
+### 2.1 Drawn column
+
+The bit column is drawn by `layout/sram_column.tcl` and signed off on its own
+in `signoff/sram_column.toml` (kind analog). The table below gives its
+figures from the same CI run; sa_offset there is simulated on the extracted
+column.
+
+| Check or row | Figure | Status |
+|---|---|---|
+| DRC, the kit's deck | 0 errors | met |
+| LVS | 146 devices and 27 ports match | met |
+| Area (`sram_column.area_um2`) | 466.4 um2, 3.90 um by 119.6 um | |
+| Extracted wiring capacitance | 176.0 fF | |
+| sa_offset, mean and 3 sigma of 50 samples, extracted | -27.5 mV to 28.1 mV | met |
+| LU.b and wide-metal spacing (`make layout-rules`) | 0 violations | met |
+| Planted layout fault (via on bl left out) | caught by LVS | met |
+
+![Drawn column](doc/column_layout.png)
 
 ## 3. Pins
 
@@ -201,30 +223,33 @@ CI, with its results in `build/crossings/`:
 | `make/` | make rules of the controller, the layout and the layout-rule check |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | tests of the measurement code, cases and planted faults |
-| `doc/` | design review, design failures, solver settings and the column layout plot |
+| `doc/` | design review, design failures, solver settings, crossings and the column layout plot |
 
 ## 7. Run records
 
-The records below come from the CI run of commit 45d1ce7 on 2026-12-25,
-on a machine with 8 cores, and the device count from `make count` on the
-same commit. Each macro_rw run is one ngspice thread that kept a core busy,
-so its CPU minutes are read as the time from its deck to its waveform file.
+The records below come from the CI run of commit f69e6a8 on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME), on a machine with 8 cores,
+and the device count from `make count` on the same commit. Each ngspice run is
+one thread that keeps a core busy, so the CPU minutes of a bench are read as
+the sum of its runs' times from deck to last output file.
 
 | Record | Value |
 |---|---|
-| Transistors in the whole macro, controller cells included (`make count`) | 3885 |
+| Transistors in the whole macro, controller cells included (`make count`) | 3924 |
 | Estimated wire loads (cparasitic) | 60 |
-| macro_rw at tt | 68 CPU minutes |
-| macro_rw at ss_cold | 73 CPU minutes |
-| macro_rw at ff_hot | 65 CPU minutes |
-| macro_rw at sf_cold | 70 CPU minutes |
-| macro_rw at fs_hot | 63 CPU minutes |
-| Whole CI run, wall time | 75 minutes, against an aim of 30 |
+| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot | 53.9, 57.7, 51.9, 55.6, 50.2 CPU minutes |
+| trim, 15 runs | 69.1 CPU minutes |
+| sa_offset on the schematic column, 50 samples | 26.1 CPU minutes |
+| sa_offset on the extracted column, 50 samples (`signoff/sram_column.toml`) | 32.7 CPU minutes |
+| macro_power at tt | 8.4 CPU minutes |
+| macro_leakage at ff_hot | 4.1 CPU minutes |
+| bitcell_snm, 110 runs | 0.7 CPU minutes |
+| Whole CI run, user CPU time | 407 CPU minutes |
+| Whole CI run, wall time | 62 minutes |
+| Last lines | SIGNOFF OPEN sram16x16 (every failure on `signoff/pending`), SIGNOFF PASS sram_column |
 
-The five macro_rw runs go in parallel and set the wall time of the CI run.
-That run stopped with SIGNOFF FAIL because the two held levels in
-power-down, a fraction of a millivolt, were taken for figures printed in the
-wrong unit. The bench now declares them as printed in mV; nothing else
-changed before the next run. The second CI run, of commit 9a53eb1 on a clean
-clone, ended SIGNOFF OPEN with every failure on the pending list, gave the same
-figures and took 84 minutes wall time.
+The whole run takes about twice the 200 CPU minutes that would let it land
+within 120 minutes on a machine with 2 cores, and twice the 30-minute aim on
+8 cores. The five macro_rw runs go in parallel and set the wall time. A looser
+solver tolerance stalled at the cold corners (`doc/solver.rst`), so this
+stays open.
