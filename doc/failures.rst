@@ -298,3 +298,19 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    no error there. rst_core_n lags rst_data_n by about 0.5 ns through its
    2 um by 0.3 um pull-up, and the release delay itself is what the vvp ramp
    needs at this crossing. This is open, with the release row.
+
+5.7 Trim table first measured without the bitline wire loads
+   Drawing the column removed its two estimated bitline wire loads from
+   ``spice/sram_column.spice``, so the first trim table was measured with
+   bitlines about 4 fF light and gave code 1 at every corner (130 mV to
+   199 mV). With the loads back, code 1 gave 83.5 mV to 98.6 mV at 85 C at tt,
+   ss_cold and sf_cold, where the search now picks code 2. The table was
+   measured again with the loads.
+
+5.8 Wire loads in the drawn column's schematic
+   With the estimated bitline loads back inside ``sram_column``, signoff's
+   LVS of the drawn column refused the schematic, as it holds elements that
+   can't be drawn. The loads now sit at the level above the column (the top
+   netlist and the trim deck), so the column's schematic matches its layout
+   and the macro's benches keep the estimate.
+
