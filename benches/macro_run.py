@@ -25,7 +25,7 @@ import trim_table  # noqa: E402
 TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
 
 # Solver settings of each bench (doc/solver.rst records the comparison)
-OPTIONS = {"macro_rw": "klu", "macro_power": "klu", "macro_leakage": "klu"}
+OPTIONS = {"macro_rw": "klu method=trap", "macro_power": "klu method=trap", "macro_leakage": "klu"}
 MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55}
 
 
@@ -43,7 +43,8 @@ def main(argv):
         header, netlist, folder, vdd = ngspice_run.corner_environment()
         code = trim_table.corner_code()
         plan = sequence.PLANS[bench]()
-        deck = stimulus.deck(plan, code, includes(header, netlist), OPTIONS[bench])
+        joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
+        deck = stimulus.deck(plan, code, includes(header, netlist), OPTIONS[bench], joiner)
         ngspice_run.run(deck, folder, bench, minutes=MINUTES[bench])
         results = macro_post.figures(bench, macro_post.read_table(Path(folder) / f"{bench}.dat"), vdd)
     except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:

@@ -68,6 +68,20 @@ def project_includes(netlist_text, wanted, extra=()):
     return lines
 
 
+def cell_joiner(netlist_text):
+    """How a bench names a node inside a column's bitcell: '.' in the schematic, '_' in a flat extraction.
+
+    signoff's extraction is flat and names x1/n as x1_n, so the node q of the
+    cell xcell0 is xcell0.q in the schematic column and xcell0_q in the
+    extracted one.
+    """
+    if re.search(r"(?im)^\s*xcell0\s", netlist_text):
+        return "."
+    if re.search(r"(?i)\bxcell0_q\b", netlist_text):
+        return "_"
+    raise BenchError("the column netlist has neither a cell instance xcell0 nor a node xcell0_q")
+
+
 def run(deck_text, folder, name, minutes=30):
     """Run one deck in batch mode on one thread; any ngspice error stops the bench."""
     folder = Path(folder)

@@ -55,7 +55,7 @@ def deck(header, netlist, dv_mv):
         f"xcolumn {wordlines} pre_n idle idle sae rst_n dq bl blb vdd vvp 0 sram_column",
         "",
         ".control",
-        "tran 5p 6.1n",
+        "tran 5p 6.1n 0 50p",
         "meas tran dq_level find v(dq) at=6n",
         "let input = (v(bl) - v(blb)) * 1000",
         "meas tran input_mv find input at=2.98n",

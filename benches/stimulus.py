@@ -54,13 +54,13 @@ def waves(plan, code):
     return pins
 
 
-def cell_state(cell, high):
-    """One .ic line that starts a bitcell with q high or low."""
+def cell_state(cell, high, joiner="."):
+    """One .ic line that starts a bitcell with q high or low; joiner is '_' in a flat extraction."""
     q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
-    return f".ic v({cell}.q)={q} v({cell}.qb)={qb}"
+    return f".ic v({cell}{joiner}q)={q} v({cell}{joiner}qb)={qb}"
 
 
-def initial_state(plan):
+def initial_state(plan, joiner="."):
     """Every cell starts in the checkerboard.
 
     The run starts from these values with uic and skips the operating point,
@@ -70,7 +70,7 @@ def initial_state(plan):
     lines = []
     for row in range(16):
         word = sequence.checkerboard(row)
-        lines += [cell_state(f"xdut.xcolumn{bit}.xcell{row}", (word >> bit) & 1) for bit in range(16)]
+        lines += [cell_state(f"xdut.xcolumn{bit}.xcell{row}", (word >> bit) & 1, joiner) for bit in range(16)]
     return lines
 
 
@@ -84,8 +84,12 @@ def saved(name):
     return [f"v({node})" for node in nodes] + currents
 
 
-def deck(plan, code, includes, options=""):
-    """The deck of a plan, reading the corner's models, the column and the other blocks from includes."""
+def deck(plan, code, includes, options="", joiner="."):
+    """The deck of a plan, reading the corner's models, the column and the other blocks from includes.
+
+    joiner names the nodes inside a column's cells: '.' for the schematic
+    column, '_' for signoff's flat extraction.
+    """
     name = plan.name
     lines = [f"{name}: {TITLES[name]}", ""]
     lines += [f'.include "{path}"' for path in includes]
@@ -111,7 +115,7 @@ def deck(plan, code, includes, options=""):
               f"+ {dout} ready vdd vddl 0 sram16x16",
               "", "* output loads"]
     lines += [f"cload_dout{b} dout{b} 0 10f" for b in BITS] + ["cload_ready ready 0 10f", ""]
-    lines += ["* initial state"] + initial_state(plan) + [""]
+    lines += ["* initial state"] + initial_state(plan, joiner) + [""]
     lines += [".save " + " ".join(saved(name)), "",
               ".control",
               "set wr_singlescale",

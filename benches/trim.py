@@ -25,6 +25,7 @@ import stimulus  # noqa: E402
 import trim_table  # noqa: E402
 
 CODES = [0, 1, 2, 3]
+OPTIONS = "klu reltol=1e-5"   # the split needs the tighter tolerance (doc/solver.rst)
 SPLIT_MIN_MV = 100.0
 LOAD_COLUMNS = 15
 NS = 1e-9
@@ -73,7 +74,7 @@ def deck(read_plan, trims, header, netlist):
                                           ["sram_ctrl", "sram_rows", "sram_strobes", "sram_se_delay", "sram_dout",
                                            "sram_power_ctrl", "sram_header", "sram_decap", "sram_bitcell",
                                            "sram_precharge", "sram_write_driver", "sram_sense_amp"])
-    lines += ["",
+    lines += [f".options {OPTIONS}", "",
               "* supplies through 1 ohm",
               "vsupply   vdd_source  0 {vdd}", "rsupply   vdd_source  vdd  1",
               "vsupply_l vddl_source 0 {vdd}", "rsupply_l vddl_source vddl 1",
@@ -91,10 +92,10 @@ def deck(read_plan, trims, header, netlist):
     din_q = " ".join(f"din_q{bit}" for bit in range(15, -1, -1))
     lines += ["", "* power control and rails",
               "xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd 0 sram_power_ctrl"]
-    lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(3)]
-    lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(2)]
-    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(12)]
-    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(5)]
+    lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(7)]
+    lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(3)]
+    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(20)]
+    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(8)]
     lines += ["", "* controller, strobes and rows",
               f"xctrl clk ce we zero zero zero zero {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
               f"+ {din_q} row_go wr_go rd_go vvc 0 sram_ctrl",
@@ -107,8 +108,6 @@ def deck(read_plan, trims, header, netlist):
               f"xrows addr_q3 addr_q2 addr_q1 addr_q0 row_en_n clamp_on {wordlines} vvp 0 sram_rows",
               "", "* the measured column, bit 0",
               f"xcolumn {wordlines} pre_n we_p din_q0 sae rst_core_n dq0 bl blb vdd vvp 0 sram_column",
-              "xwire_bl  bl  0 cparasitic c=4f",
-              "xwire_blb blb 0 cparasitic c=4f",
               "xdout dq0 hold dout0 vvp 0 sram_dout",
               "cload_dout0 dout0 0 10f",
               "", "* loads of the other 15 bits on the far wordline and the strobes"]
@@ -120,7 +119,8 @@ def deck(read_plan, trims, header, netlist):
                   f"xload_wire{k}a lbl{k}  0 cparasitic c=4f",
                   f"xload_wire{k}b lblb{k} 0 cparasitic c=4f"]
     lines += ["", "* initial state, a checkerboard down the column and along the far row"]
-    lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0) for row in range(16)]
+    joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
+    lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0, joiner) for row in range(16)]
     lines += [stimulus.cell_state(f"xload_cell{k}", k % 2 == 0) for k in range(1, LOAD_COLUMNS + 1)]
     saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(se_go) v(vvp)"
     lines += ["", f".save {saved}",

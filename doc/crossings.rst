@@ -37,7 +37,18 @@ them. The offset figure is the nominal one (no mismatch).
        hold 7.42 ns, rst_core_n 7.94 ns), so the write at the first edge that
        the 7 ns rule allows was ignored and word 3 read back its old value
        (16 retention errors); no error in the checkerboard reads and writes;
-       wake to the first valid read 19.89 ns. Open (``doc/failures.rst`` 5.6).
+       wake to the first valid read 19.89 ns. This run was on the netlists
+       before the repair of ``doc/failures.rst`` 5.6.
+   * - slow devices, 1.08 V, 85 C
+     - a short deck of ``macro_rw``'s first wake (idle, 1 us of power-down,
+       wake 7 ns ahead of an edge that writes word 3, then a read of it),
+       trapezoidal rule, schematic column, code 2, run with ngspice by hand
+       outside signoff, after the repair of ``doc/failures.rst`` 5.6
+     - release 6.98 ns after wake (clamp_on 6.49 ns, hold 6.46 ns,
+       rst_data_n 6.64 ns, rst_core_n 6.98 ns), vvp at 95% 6.13 ns after
+       wake; the write at the edge 7 ns after wake was taken and read back
+       (0 errors). Release is 0.68 ns past the 6.3 ns of the release row,
+       which judges the corners only.
 
 2. Not run
 ----------

@@ -135,6 +135,27 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    the vvc dips come at the clock edges. Release already reaches 6.75 ns at
    ss_cold, so more decoupling was not added.
 
+   A run of the first 260 ns of ``macro_rw`` at ff_hot with a 0 V source in
+   the vvp feed of each block (trapezoidal rule, 5 headers and 12 units)
+   showed where the charge goes in a read: from 0.9 ns to 1.5 ns after the
+   edge, as sae fires, the 16 columns draw 1.0 pC (about 62 fC each), the
+   outputs 0.14 pC to 0.19 pC, the sense-enable delay 0.15 pC and the
+   strobes 0.08 pC; the columns draw another 0.8 pC in the precharge of the
+   low phase. With a header time constant near 1 ns that is a dip of about
+   Q/C. Each header unit costs 9.4 nA off at ff_hot and has 300 ohm on at
+   fs_hot (single-device runs of 20 um, L 0.3 um); a longer L gives the
+   same product of the two (0.47, 0.35, 0.29, 0.25 nA a um and 6.0, 7.7,
+   9.5, 11.3 kohm um for L 0.3, 0.4, 0.5, 0.6 um), so the trade is width
+   for leakage. The fix is 20 decoupling units on vvp and 8 on vvc with 7
+   and 3 header units: the 260 ns cut gives 96.0% and 96.1% at ff_hot,
+   96.5% and 96.4% at fs_hot and 96.9% and 96.5% at sf_cold, vvp reaches
+   95% 5.2 ns (ss_cold) and 5.8 ns (fs_hot) after wake, before release, and
+   macro_leakage gives 464.3 nA at ff_hot (445.4 nA with 5 and 3 headers,
+   413 nA with 3 and 2). The discharge NMOS were doubled (0.6 um on vvp,
+   0.3 um on vvc) for the larger rails. With 20 and 8 units but 5 and 3
+   headers, vvp reached 95% only 7.0 ns after wake at fs_hot, at the first
+   access, which is why the headers grew too.
+
 4. Benches
 ----------
 
@@ -297,7 +318,18 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    old value (16 retention errors). The read and write of the checkerboard had
    no error there. rst_core_n lags rst_data_n by about 0.5 ns through its
    2 um by 0.3 um pull-up, and the release delay itself is what the vvp ramp
-   needs at this crossing. This is open, with the release row.
+   needs at this crossing.
+
+   Fix: the path after the release delay was widened where its devices are
+   off in power-down only behind a stack or with a long gate (the three
+   release_n pull-downs 1.2 um, the release inverter's pull-up 4 um by
+   0.3 um, the clamp and hold pull-downs 3 um and 1.5 um, the core_reset
+   pull-downs 1.2 um, the rst_data_n and rst_core_n pull-ups 4 um by 0.3 um,
+   the core_n pair 1.2 um), the two rising stages of the release delay have
+   0.6 um pull-ups instead of 1.0 um, and the larger headers of 3.7 bring the
+   rails up sooner. Release after a 1 us power-down in a short deck
+   (trapezoidal rule) moved from 6.83 ns to 6.11 ns at ss_cold and to
+   5.90 ns at fs_hot, with vvp at 95% before it at both.
 
 5.7 Trim table first measured without the bitline wire loads
    Drawing the column removed its two estimated bitline wire loads from
@@ -313,4 +345,19 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    can't be drawn. The loads now sit at the level above the column (the top
    netlist and the trim deck), so the column's schematic matches its layout
    and the macro's benches keep the estimate.
+
+5.9 Split read a few mV high at the default tolerance
+   The trim deck of tt at 85 C gave a split of 98.5 mV at code 1 with gear at
+   ``reltol = 1e-4``, 105.9 mV with the trapezoidal rule at the same
+   tolerance, and 94.5 mV and 94.4 mV with either at ``1e-5``
+   (``doc/solver.rst`` 2.2). The split is taken on a bitline slope of about
+   1 mV a ps, so a few ps of error in the sense-enable delay show. The trim
+   deck now runs at ``reltol = 1e-5``, and the trim table was measured again
+   with it and with the extracted column.
+
+5.10 Offset decisions stepped at 5 ps throughout
+   Each offset decision ran ``tran 5p 6.1n`` with no largest step, so
+   ngspice never took a step over 5 ps. A largest step of 50 ps gives the
+   same offsets on three samples in 43% of the CPU time
+   (``doc/solver.rst`` 2.3).
 

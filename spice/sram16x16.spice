@@ -23,16 +23,24 @@
 * -----------------------------------------------------------------------------
 xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd vss sram_power_ctrl
 
-* periphery header, 3 x 20 um
+* periphery header, 7 x 20 um: about 43 ohm at fs_hot, so the rail's 26 pF
+* ramps with a time constant near 1.1 ns (95% within 6 ns of wake), at
+* about 9.4 nA off a unit at ff_hot
 xheader_p0 vdd vvp hdr_n sram_header
 xheader_p1 vdd vvp hdr_n sram_header
 xheader_p2 vdd vvp hdr_n sram_header
+xheader_p3 vdd vvp hdr_n sram_header
+xheader_p4 vdd vvp hdr_n sram_header
+xheader_p5 vdd vvp hdr_n sram_header
+xheader_p6 vdd vvp hdr_n sram_header
 
-* controller header, 2 x 20 um
+* controller header, 3 x 20 um
 xheader_c0 vddl vvc hdr_n sram_header
 xheader_c1 vddl vvc hdr_n sram_header
+xheader_c2 vddl vvc hdr_n sram_header
 
-* decoupling, 12 units on vvp and 5 on vvc
+* decoupling, 20 units on vvp and 8 on vvc, so the dip as 16 sense amplifiers
+* and outputs switch stays within 5% of vdd (DR11, doc/failures.rst 3.7)
 xdecap_p0 vvp vss sram_decap
 xdecap_p1 vvp vss sram_decap
 xdecap_p2 vvp vss sram_decap
@@ -45,11 +53,22 @@ xdecap_p8 vvp vss sram_decap
 xdecap_p9 vvp vss sram_decap
 xdecap_p10 vvp vss sram_decap
 xdecap_p11 vvp vss sram_decap
+xdecap_p12 vvp vss sram_decap
+xdecap_p13 vvp vss sram_decap
+xdecap_p14 vvp vss sram_decap
+xdecap_p15 vvp vss sram_decap
+xdecap_p16 vvp vss sram_decap
+xdecap_p17 vvp vss sram_decap
+xdecap_p18 vvp vss sram_decap
+xdecap_p19 vvp vss sram_decap
 xdecap_c0 vvc vss sram_decap
 xdecap_c1 vvc vss sram_decap
 xdecap_c2 vvc vss sram_decap
 xdecap_c3 vvc vss sram_decap
 xdecap_c4 vvc vss sram_decap
+xdecap_c5 vvc vss sram_decap
+xdecap_c6 vvc vss sram_decap
+xdecap_c7 vvc vss sram_decap
 
 * -----------------------------------------------------------------------------
 * Controller and strobes
@@ -110,40 +129,6 @@ xcolumn1  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n we_p din_q1 sae rst_core_n dq1 bl1 blb1 vdd vvp vss sram_column
 xcolumn0  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n we_p din_q0 sae rst_core_n dq0 bl0 blb0 vdd vvp vss sram_column
-
-* bitline wire loads, an estimate for a Metal2 run of 18 cells and the periphery
-xwire_bl15 bl15 vss cparasitic c=4f
-xwire_blb15 blb15 vss cparasitic c=4f
-xwire_bl14 bl14 vss cparasitic c=4f
-xwire_blb14 blb14 vss cparasitic c=4f
-xwire_bl13 bl13 vss cparasitic c=4f
-xwire_blb13 blb13 vss cparasitic c=4f
-xwire_bl12 bl12 vss cparasitic c=4f
-xwire_blb12 blb12 vss cparasitic c=4f
-xwire_bl11 bl11 vss cparasitic c=4f
-xwire_blb11 blb11 vss cparasitic c=4f
-xwire_bl10 bl10 vss cparasitic c=4f
-xwire_blb10 blb10 vss cparasitic c=4f
-xwire_bl9  bl9  vss cparasitic c=4f
-xwire_blb9  blb9  vss cparasitic c=4f
-xwire_bl8  bl8  vss cparasitic c=4f
-xwire_blb8  blb8  vss cparasitic c=4f
-xwire_bl7  bl7  vss cparasitic c=4f
-xwire_blb7  blb7  vss cparasitic c=4f
-xwire_bl6  bl6  vss cparasitic c=4f
-xwire_blb6  blb6  vss cparasitic c=4f
-xwire_bl5  bl5  vss cparasitic c=4f
-xwire_blb5  blb5  vss cparasitic c=4f
-xwire_bl4  bl4  vss cparasitic c=4f
-xwire_blb4  blb4  vss cparasitic c=4f
-xwire_bl3  bl3  vss cparasitic c=4f
-xwire_blb3  blb3  vss cparasitic c=4f
-xwire_bl2  bl2  vss cparasitic c=4f
-xwire_blb2  blb2  vss cparasitic c=4f
-xwire_bl1  bl1  vss cparasitic c=4f
-xwire_blb1  blb1  vss cparasitic c=4f
-xwire_bl0  bl0  vss cparasitic c=4f
-xwire_blb0  blb0  vss cparasitic c=4f
 
 * dummy columns
 xdummy_left0  vdd vss sram_dummy_cell

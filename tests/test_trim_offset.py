@@ -198,3 +198,24 @@ def test_corner_environment_needs_a_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "")
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.corner_environment()
+
+
+# -----------------------------------------------------------------------------
+# Cell nodes in the schematic and the extracted column
+# -----------------------------------------------------------------------------
+def test_cell_nodes_of_the_schematic_column_are_hierarchical():
+    text = ".subckt sram_column wl0 bl blb vdd vss\nxcell0 bl blb wl0 vdd vss sram_bitcell\n.ends\n"
+    assert ngspice_run.cell_joiner(text) == "."
+
+
+def test_cell_nodes_of_the_extracted_column_are_flat():
+    text = ".subckt sram_column wl0 bl blb vdd vss\nX0 blb wl0 xcell0_qb vss sg13_lv_nmos w=0.15u l=0.13u\n" \
+           "X1 xcell0_q wl0 bl vss sg13_lv_nmos w=0.15u l=0.13u\n.ends\n"
+    assert ngspice_run.cell_joiner(text) == "_"
+
+
+@pytest.mark.parametrize("text", ["", ".subckt sram_column a b\nX0 a b c d sg13_lv_nmos\n.ends\n",
+                                  "xcell10 bl blb wl0 vdd vss sram_bitcell\n"])
+def test_column_with_no_cell_zero_fails(text):
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.cell_joiner(text)

@@ -126,19 +126,20 @@ phase of the clock.
 
 | Rule | Value |
 |---|---|
-| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 7 ns |
+| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.8 ns |
 | t_rst: an access may be issued at a rising edge at least this long after rst_n rises | 2 ns |
 | shortest rst_n pulse | 2 ns |
 
 Release (the last of the controller reset, the data-register reset, the
-output hold and the wordline clamps) must come at most 6.5 ns after wake, so
-that ready is high before the first edge that t_wake allows. It comes 6.75 ns
-after wake at ss_cold and 6.74 ns at fs_hot, so this row is still open (`signoff/pending`), and at
-slow devices, 1.08 V and 85 C it comes 7.94 ns after wake, so the write at the
-first edge that t_wake allows was ignored there. The data registers leave
-reset before the access flip-flop does, so no edge can start an access while
-the address or data is still held in reset. The edge that first sets the
-access flip-flop starts its access about 0.17 ns late and is otherwise whole.
+output hold and the wordline clamps) must come at most 6.3 ns after wake,
+0.5 ns ahead of t_wake, so that ready is high before the first edge that
+t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a crossing of the ranges
+outside CI, a short deck of one power-down (`doc/crossings.rst`) released at
+6.98 ns, too late for an edge 6.8 ns after wake; with the edge 7 ns
+after wake the write there read back correctly. The data registers leave reset before the access
+flip-flop does, so no edge can start an access while the address or data is
+still held in reset. The edge that first sets the access flip-flop starts its
+access about 0.17 ns late and is otherwise whole.
 
 ## 4. Trim
 
