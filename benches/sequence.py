@@ -13,7 +13,7 @@ import dataclasses
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 POWER_DOWN_CYCLES = 100
-WAKE_TO_ACCESS_NS = 6.8
+WAKE_TO_ACCESS_NS = 6.75
 
 
 @dataclasses.dataclass

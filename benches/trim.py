@@ -28,6 +28,10 @@ CODES = [0, 1, 2, 3]
 OPTIONS = "klu reltol=1e-5"   # the split needs the tighter tolerance (doc/solver.rst)
 SPLIT_MIN_MV = 100.0
 LOAD_COLUMNS = 15
+# Wiring of one drawn column on each line that a load column shares or owns,
+# in fF: the sums of the capacitors on bl, wl0, pre_n, we_p and sae in signoff's
+# extraction of layout/sram_column.tcl (23.1, 1.20, 0.78, 1.32 and 7.05 fF)
+WIRE_FF = {"bl": 23, "wl": 1.2, "pre_n": 0.8, "we_p": 1.3, "sae": 7}
 NS = 1e-9
 
 
@@ -110,14 +114,18 @@ def deck(read_plan, trims, header, netlist):
               f"xcolumn {wordlines} pre_n we_p din_q0 sae rst_core_n dq0 bl blb vdd vvp 0 sram_column",
               "xdout dq0 hold dout0 vvp 0 sram_dout",
               "cload_dout0 dout0 0 10f",
-              "", "* loads of the other 15 bits on the far wordline and the strobes"]
+              "", "* loads of the other 15 bits on the far wordline and the strobes, with a drawn column's wiring"]
     for k in range(1, LOAD_COLUMNS + 1):
         lines += [f"xload_cell{k}  lbl{k} lblb{k} wl0 vdd 0 sram_bitcell",
                   f"xload_pre{k}   lbl{k} lblb{k} pre_n vvp sram_precharge",
                   f"xload_write{k} lbl{k} lblb{k} din_q{k} we_p vvp 0 sram_write_driver",
                   f"xload_sense{k} lbl{k} lblb{k} sae lq{k} lqb{k} vvp 0 sram_sense_amp",
-                  f"xload_wire{k}a lbl{k}  0 cparasitic c=4f",
-                  f"xload_wire{k}b lblb{k} 0 cparasitic c=4f"]
+                  f"xload_wire{k}a lbl{k}  0 cparasitic c={WIRE_FF['bl']}f",
+                  f"xload_wire{k}b lblb{k} 0 cparasitic c={WIRE_FF['bl']}f",
+                  f"xload_wire{k}w wl0 0 cparasitic c={WIRE_FF['wl']}f",
+                  f"xload_wire{k}p pre_n 0 cparasitic c={WIRE_FF['pre_n']}f",
+                  f"xload_wire{k}e we_p 0 cparasitic c={WIRE_FF['we_p']}f",
+                  f"xload_wire{k}s sae 0 cparasitic c={WIRE_FF['sae']}f"]
     lines += ["", "* initial state, a checkerboard down the column and along the far row"]
     joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
     lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0, joiner) for row in range(16)]

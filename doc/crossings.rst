@@ -47,7 +47,7 @@ them. The offset figure is the nominal one (no mismatch).
      - release 6.98 ns after wake (clamp_on 6.49 ns, hold 6.46 ns,
        rst_data_n 6.64 ns, rst_core_n 6.98 ns), vvp at 95% 6.13 ns after
        wake; the write at the edge 7 ns after wake was taken and read back
-       (0 errors). Release is 0.68 ns past the 6.3 ns of the release row,
+       (0 errors). Release is 0.73 ns past the 6.25 ns of the release row,
        which judges the corners only.
 
 2. Not run

@@ -361,3 +361,38 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    same offsets on three samples in 43% of the CPU time
    (``doc/solver.rst`` 2.3).
 
+
+5.11 Bitline wire estimate a fifth of the drawn bitline
+   The schematic benches put 4 fF of wire on each bitline. The extracted
+   column gives 23.1 fF on bl and 23.1 fF on blb (12.4 fF of it to the vss
+   shields beside the Metal2 bitlines and 4.8 fF to vdd), so the bitline
+   moves about 2.6 times slower at the start of a read (100 mV in the first
+   100 ps after the wordline at tt, against 290 mV). With the macro's
+   benches on the extracted column, the split at code 1 fell from 105.6 mV
+   to 30.2 mV at tt and the trim search moved to code 2. The trim deck's 15
+   load columns (cells, precharge, write drivers and sense amplifiers of the
+   schematic) then still lacked the drawn wiring on the lines that they
+   share with the measured column, 105 fF on sae and 18 fF on the far
+   wordline among them; with that wiring added (``WIRE_FF`` in
+   ``benches/trim.py``) the wordline rises later and the search picks
+   code 3 at every corner but ff_hot, which keeps code 2 (``README.md``
+   section 4). Access at the trimmed code rose by about 0.3 ns at tt and
+   0.5 ns at ss_cold, which takes the wake figure at ss_cold to within
+   0.1 ns of its 20 ns. t_wake was therefore cut from 7 ns to 6.75 ns, which
+   the release repair of 5.6 allows (release within 6.25 ns, 0.5 ns ahead of
+   it; 6.16 ns at ss_cold in the CI run of 891bcb0). Code 2 clears 100 mV by
+   0.5 mV at ff_hot, 85 C, and code 3 by 6.8 mV at ss_cold, 85 C.
+
+5.12 Precharge on before the drawn wordline was off
+   The first CI run with the macro's benches on the extracted column (commit
+   891bcb0) gave precharge_after_wordline of -67.7 ps at ss_cold, -46.9 ps
+   at sf_cold and 14.3 ps at tt, against at least 20 ps: each wordline now
+   carries 19 fF of drawn wiring across the 16 columns (1.2 fF a column)
+   besides the 6 fF estimate of ``spice/sram_rows.spice``, so a write's
+   wordline falls later while the precharge still turns on six stages after
+   the row enable. Two more stages in the late chain of ``sram_strobes``
+   (eight, 0.3 um by 0.26 um NMOS) moved it to 95.2 ps at ss_cold and
+   92.9 ps at sf_cold in the first 260 ns of ``macro_rw`` on the extracted
+   column (trapezoidal rule, run with ngspice by hand), with no read error.
+   The 6 fF estimate now counts the in-array wiring a second time and is
+   kept as a margin for the wire from the drivers to the array.

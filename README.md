@@ -126,16 +126,16 @@ phase of the clock.
 
 | Rule | Value |
 |---|---|
-| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.8 ns |
+| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.75 ns |
 | t_rst: an access may be issued at a rising edge at least this long after rst_n rises | 2 ns |
 | shortest rst_n pulse | 2 ns |
 
 Release (the last of the controller reset, the data-register reset, the
-output hold and the wordline clamps) must come at most 6.3 ns after wake,
+output hold and the wordline clamps) must come at most 6.25 ns after wake,
 0.5 ns ahead of t_wake, so that ready is high before the first edge that
 t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a crossing of the ranges
 outside CI, a short deck of one power-down (`doc/crossings.rst`) released at
-6.98 ns, too late for an edge 6.8 ns after wake; with the edge 7 ns
+6.98 ns, too late for an edge 6.75 ns after wake; with the edge 7 ns
 after wake the write there read back correctly. The data registers leave reset before the access
 flip-flop does, so no edge can start an access while the address or data is
 still held in reset. The edge that first sets the access flip-flop starts its
@@ -150,30 +150,32 @@ smallest code whose worse split reaches 100 mV; split and access time are
 taken at that code, and the offset is measured without trim. The table below
 gives the code that the search picked at each corner and temperature, and the
 split and access time at that code. The figures come from
-`signoff sim signoff/sram16x16.toml trim --corner C` on the schematic column,
-with estimated wire loads, of the commit that added this table.
-`benches/trim_codes.csv` holds the same codes for the benches, and the rows
-trim_table and trim_table_ends fail where the search picks another.
+`signoff sim signoff/sram16x16.toml trim` on the extracted column, with the
+netlists of the commit that measured it (the trim deck at `reltol = 1e-5`,
+`doc/solver.rst`; its 15 load columns carry the drawn column's wiring).
+`benches/trim_codes.csv` holds
+the same codes for the benches, and the rows trim_table and trim_table_ends
+fail where the search picks another.
 
-| Corner | Temperature | Code | Split at code 0 | Split at code 1 | Split at code 2 | Split at the code | Access |
+| Corner | Temperature | Code | Split at code 1 | Split at code 2 | Split at code 3 | Split at the code | Access |
 |---|---|---|---|---|---|---|---|
-| tt | 25 C | 1 | 2.0 mV | 105.6 mV | 349.9 mV | 105.6 mV | 1.647 ns |
-| tt | -40 C | 1 | 2.9 mV | 122.3 mV | 376.4 mV | 122.3 mV | 1.590 ns |
-| tt | 85 C | 2 | 2.6 mV | 98.6 mV | 332.4 mV | 332.4 mV | 1.767 ns |
-| ss_cold | -40 C | 1 | 0.9 mV | 100.8 mV | 323.3 mV | 100.8 mV | 2.570 ns |
-| ss_cold | 85 C | 2 | 1.2 mV | 83.5 mV | 290.8 mV | 290.8 mV | 2.723 ns |
-| ff_hot | 85 C | 1 | 4.3 mV | 111.4 mV | 362.9 mV | 111.4 mV | 1.212 ns |
-| ff_hot | -40 C | 1 | 2.8 mV | 128.2 mV | 404.2 mV | 128.2 mV | 1.086 ns |
-| sf_cold | -40 C | 1 | 1.1 mV | 105.8 mV | 320.1 mV | 105.8 mV | 2.043 ns |
-| sf_cold | 85 C | 2 | 1.5 mV | 87.1 mV | 285.9 mV | 285.9 mV | 2.167 ns |
-| fs_hot | 85 C | 1 | 3.9 mV | 104.3 mV | 339.6 mV | 104.3 mV | 2.125 ns |
-| fs_hot | -40 C | 1 | 3.6 mV | 132.1 mV | 399.4 mV | 132.1 mV | 2.062 ns |
+| tt | 25 C | 3 | 19.9 mV | 80.3 mV | 138.9 mV | 138.9 mV | 1.976 ns |
+| tt | -40 C | 3 | 19.6 mV | 83.4 mV | 145.1 mV | 145.1 mV | 1.906 ns |
+| tt | 85 C | 3 | 21.9 mV | 80.9 mV | 137.7 mV | 137.7 mV | 2.044 ns |
+| ss_cold | -40 C | 3 | 7.3 mV | 56.1 mV | 109.7 mV | 109.7 mV | 3.103 ns |
+| ss_cold | 85 C | 3 | 10.5 mV | 57.1 mV | 106.8 mV | 106.8 mV | 3.194 ns |
+| ff_hot | 85 C | 2 | 32.5 mV | 100.5 mV | 163.2 mV | 100.5 mV | 1.404 ns |
+| ff_hot | -40 C | 2 | 29.7 mV | 102.9 mV | 170.4 mV | 102.9 mV | 1.261 ns |
+| sf_cold | -40 C | 3 | 11.8 mV | 66.0 mV | 122.0 mV | 122.0 mV | 2.438 ns |
+| sf_cold | 85 C | 3 | 13.4 mV | 62.8 mV | 113.8 mV | 113.8 mV | 2.502 ns |
+| fs_hot | 85 C | 3 | 23.5 mV | 83.3 mV | 139.2 mV | 139.2 mV | 2.559 ns |
+| fs_hot | -40 C | 3 | 21.2 mV | 86.1 mV | 148.4 mV | 148.4 mV | 2.479 ns |
 
-One tap step is an inverter pair, about 60 ps at tt, and a bitline moves at
-about 4 V/ns at the start of a read, so a step is about 250 mV of split. Code 1
-clears 100 mV by less than 1 mV at ss_cold, -40 C, and misses it by up to
-17 mV at 85 C, where code 2 is picked. A finer step would need a delay element
-other than a tap of the chain.
+One tap step is an inverter pair, about 60 ps at tt. On the drawn bitline
+(about 23 fF of wiring a side, `doc/failures.rst` 5.11) a step is 50 mV to
+70 mV of split. Code 2 clears 100 mV by only 0.5 mV at ff_hot, 85 C, and code 3
+by 6.8 mV at ss_cold, 85 C. Code 0 gives a split of -5 mV to 0 mV: the sense
+amplifier fires before the cell has moved the bitline.
 
 ## 5. Getting started
 
