@@ -166,8 +166,9 @@ stood, and each is now part of ``macro_rw``.
 
 A review of the first cut's netlists, benches and waveforms found the cases
 below. C1, C3 and C4 changed the architecture, so the changed plan was read
-once more (section 4) before it was built. Figures are from the schematic,
-from the runs named in the last column.
+once more (section 4) before it was built. Figures are from the runs named
+in the last column: the schematic up to C6, and since C7 the macro's benches
+on the extracted column (CI run of 7dbb618).
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +194,10 @@ from the runs named in the last column.
        were run (``doc/failures.rst`` 5.4) and none met it without losing the
        sense amplifier.
      - ``trim`` at ss_cold and fs_hot, both temperature ends, row
-       bitline_dip (open, 440 mV at fs_hot, 85 C); ``macro_rw`` at every
-       corner, rows vvp_droop and vvc_droop (open, 93.1% and 94.0% at
-       ff_hot)
+       bitline_dip (open, 252.6 mV at fs_hot, 85 C, extracted column);
+       ``macro_rw`` at every corner, rows vvp_droop and vvc_droop, met with 20
+       and 8 decoupling units and 7 and 3 header units
+       (``doc/failures.rst`` 3.7): 95.30% and 96.02% at worst
    * - C2
      - medium
      - The sense amplifier was sized far past its offset: 8 um input and
@@ -227,19 +229,25 @@ from the runs named in the last column.
        falls at once and rises only after rst_data_n. ready is rst_core_n
        through the held output stage. Release is the latest of rst_core_n,
        rst_data_n, hold and clamp_on. The rule: an access may be issued at
-       any rising edge at least 7 ns after wake rises, and ce must be low at
-       every earlier edge.
-     - ``macro_rw``: one wake 7.0 ns ahead of an edge that writes word 3,
-       one 6.9 ns ahead, whose first access (a read) comes 16.9 ns after
-       wake; rows wake (19.63 ns at ss_cold) and retention at every corner,
-       and row release, open at 6.75 ns (ss_cold) against 6.5 ns; the
-       crossing at ss, 85 C released at 7.94 ns and lost the write
-       (``doc/failures.rst`` 5.6); ``tests/test_sequence.py``
+       any rising edge at least t_wake after wake rises, and ce must be low
+       at every earlier edge; t_wake was 7 ns and is 6.75 ns since the
+       drawn column's slower read (C7), with release within 6.25 ns, 0.5 ns
+       ahead of it, after the release path was widened
+       (``doc/failures.rst`` 5.6).
+     - ``macro_rw``: one wake t_wake ahead of an edge that writes word 3,
+       one 0.1 ns less ahead, whose first access (a read) comes one period
+       later; rows wake (19.87 ns at ss_cold) and retention at every
+       corner, and row release (6.14 ns at ss_cold, at most 6.25 ns);
+       a short deck at ss, 85 C, a crossing, released at 6.98 ns
+       (``doc/crossings.rst``); ``tests/test_sequence.py``
    * - C5
      - medium
      - CI took 84 minutes on 8 cores and could not land on 2 cores.
-     - A looser tolerance stalled at the cold corners (``doc/solver.rst``),
-       so the benches keep gear at 1e-4 and add KLU. The whole run still
+     - A looser tolerance stalled at the cold corners or moved the reads
+       (``doc/solver.rst``). The whole-macro decks now use the trapezoidal
+       rule at 1e-4 and the offset decisions a 50 ps largest step; the trim
+       deck needs 1e-5 and all benches now simulate the extracted column, so
+       the CI run of 7dbb618 took 434 CPU minutes. Before that the whole run still
        takes about 400 CPU minutes, twice the 200 of the target, and this
        stays open.
      - CPU minutes of each bench in the README
@@ -253,6 +261,22 @@ from the runs named in the last column.
        the README says that a reset clears dout.
      - ``macro_rw``, rows rw and precharge_after_wordline;
        ``tests/test_macro_post.py``
+   * - C7
+     - high
+     - The schematic benches estimated 4 fF of wire on each bitline and 6 fF
+       on each wordline; the drawn column has 23.1 fF on each bitline, 1.2 fF
+       a column on each wordline and 7.0 fF a column on sae. On the
+       extracted column the split at the tabled codes fell by two thirds,
+       and the precharge turned on before a write's wordline was off
+       (-67.7 ps at ss_cold).
+     - The macro's benches simulate the extracted column, the trim deck's
+       load columns carry the drawn wiring, and the trim table was measured
+       again (code 3, or code 2 at ff_hot); two more stages hold the
+       precharge off; t_wake 6.75 ns keeps the wake figure within 20 ns
+       (``doc/failures.rst`` 5.11, 5.12).
+     - ``trim`` at every corner and temperature end, rows split, trim,
+       trim_table and trim_table_ends; ``macro_rw``, rows
+       precharge_after_wordline (91.8 ps at worst) and wake
 
 4. Findings of the review of the changed plan
 ---------------------------------------------
@@ -300,8 +324,9 @@ loads. The findings and what was done with each are below.
      - medium
      - Nothing held release within the 6.5 ns that the 7 ns rule needs.
      - The release row (latest of the four release signals) is judged at
-       every corner against 6.5 ns. It is missed (6.75 ns at ss_cold) and
-       open.
+       every corner, now against 6.25 ns with t_wake 6.75 ns. It is met
+       (6.14 ns at ss_cold) since the repair of
+       ``doc/failures.rst`` 5.6.
      - ``macro_rw``, row release
    * - V5
      - medium

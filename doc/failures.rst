@@ -154,7 +154,9 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    413 nA with 3 and 2). The discharge NMOS were doubled (0.6 um on vvp,
    0.3 um on vvc) for the larger rails. With 20 and 8 units but 5 and 3
    headers, vvp reached 95% only 7.0 ns after wake at fs_hot, at the first
-   access, which is why the headers grew too.
+   access, which is why the headers grew too. The whole ``macro_rw`` on the
+   extracted column (CI run of 7dbb618) gives 95.3% and 96.0% at ff_hot, the
+   worst corner, and 462.8 nA of leakage.
 
 4. Benches
 ----------

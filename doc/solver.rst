@@ -77,7 +77,8 @@ the clock edge, worst of the five reads.
 The looser tolerance moves the reads by more than the slope of a bitline
 allows, so the whole-macro decks keep ``reltol = 1e-4`` and take the
 trapezoidal rule. It also ran the 260 ns cut at ff_hot, fs_hot and sf_cold
-with the final rails without a stall.
+with the final rails without a stall, and the whole ``macro_rw`` at all five
+corners on the extracted column in the CI run of 7dbb618.
 
 2.2 Trim deck
 ~~~~~~~~~~~~~
@@ -126,3 +127,6 @@ given, so ngspice capped every step at 5 ps (1,246 points over 6.1 ns). With
 a largest step of 50 ps (about 206 points), samples 1, 2 and 3 of the
 extracted column gave the same offsets to the printed digit (1.904 mV,
 0.4395 mV and 1.611 mV) in 15.6 CPU seconds a sample instead of 36.
+Over the 50 samples of the CI run of 7dbb618 the mean and 3 sigma on the
+extracted column read -27.4 mV to 28.0 mV, against -27.5 mV to 28.1 mV with
+5 ps steps in the CI run of f69e6a8.

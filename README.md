@@ -40,28 +40,28 @@ the row enable and fires through a chain of inverter pairs with taps after 0,
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit f69e6a8 on 2026-12-25 (`signoff run signoff/sram16x16.toml` inside
-`.ci/run`). They are from the schematic, with the kit's cparasitic as
-estimated wire loads: the column is drawn and extracted (section 2.1), but
-the macro's benches still simulate its schematic, which stands in
-`signoff/pending` as column_in_macro. Rows still open stand there too.
+commit 7dbb618 on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
+`.ci/run`). Every bench simulates the drawn and extracted bit column
+(section 2.1) in the schematic of the rest of the macro, where the kit's
+cparasitic stand in as estimated wire loads; bitcell_snm simulates the
+bitcell's schematic. Rows still open stand in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | rw_typical, checkerboard and inverse at 100 MHz (bit errors) | at most 0 | 0 | tt | met |
 | rw, the same at every corner (bit errors) | at most 0 | 0 | all five corners | met |
 | retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | all five corners | met |
-| wake, wake to first valid read data | at most 20 ns | 19.63 ns | ss_cold | met |
-| pd_leakage, whole macro in power-down | at most 500 nA | 413.3 nA | ff_hot | met |
-| pd_leakage_stretch | at most 300 nA | 413.3 nA | ff_hot | missed (stretch goal) |
-| active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.164 mW | tt | met |
-| read_snm, bitcell read SNM | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
-| read_snm_mismatch, least of 100 samples | at least 80 mV | 165.4 mV | tt | met |
-| split, bitline split at sense enable after trim | at least 100 mV | 100.8 mV | ss_cold, -40 C | met |
-| trim, split after the trim search | at least 100 mV | 100.8 mV | ss_cold | met |
-| read_access, clock to valid dout after trim | at most 5 ns | 2.723 ns | ss_cold, 85 C | met |
-| read_access_stretch | at most 3.5 ns | 2.723 ns | ss_cold, 85 C | met (stretch goal) |
-| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -31.0 mV to 32.8 mV | tt | met |
+| wake, wake to first valid read data | at most 20 ns | 19.87 ns | ss_cold | met |
+| pd_leakage, whole macro in power-down | at most 500 nA | 462.8 nA | ff_hot | met |
+| pd_leakage_stretch | at most 300 nA | 462.8 nA | ff_hot | missed (stretch goal) |
+| active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.259 mW | tt | met |
+| read_snm, bitcell read SNM (schematic) | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
+| read_snm_mismatch, least of 100 samples (schematic) | at least 80 mV | 165.4 mV | tt | met |
+| split, bitline split at sense enable after trim | at least 100 mV | 106.8 mV | ss_cold, 85 C | met |
+| trim, split after the trim search | at least 100 mV | 100.5 mV | ff_hot | met |
+| read_access, clock to valid dout after trim | at most 5 ns | 3.194 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.5 ns | 3.194 ns | ss_cold, 85 C | met (stretch goal) |
+| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.0 mV | tt | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
 
 The rows of the project's own configuration hold the margins of the design
@@ -69,15 +69,15 @@ reviews (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| row_enable_margin (DR2) | at least 100 ps | 421.3 ps | ff_hot | met |
-| precharge_after_wordline (DR4, C6) | at least 20 ps | 119.7 ps | ss_cold | met |
-| rail_discharged (DR6) | at most 60 mV | 12.3 mV | ff_hot | met |
-| release (DR7, DR13, C4, V4) | at most 6.5 ns | 6.75 ns | ss_cold | missed, open |
-| ready_held (DR8) | at most 100 mV | 0.06 mV | ff_hot | met |
-| dout_held | at most 100 mV | 0.87 mV | ff_hot | met |
-| vvp_droop (DR11, C1) | at least 95% | 93.1% | ff_hot | missed, open |
-| vvc_droop (DR11) | at least 95% | 94.0% | ff_hot | missed, open |
-| bitline_dip (C1) | at most 100 mV | 440 mV | fs_hot, 85 C | missed, open |
+| row_enable_margin (DR2) | at least 100 ps | 418.8 ps | ff_hot | met |
+| precharge_after_wordline (DR4, C6, C7) | at least 20 ps | 91.8 ps | sf_cold | met |
+| rail_discharged (DR6) | at most 60 mV | 8.4 mV | ff_hot | met |
+| release (DR7, DR13, C4, V4) | at most 6.25 ns | 6.14 ns | ss_cold | met |
+| ready_held (DR8) | at most 100 mV | 0.06 mV | ss_cold | met |
+| dout_held | at most 100 mV | 0.45 mV | ff_hot | met |
+| vvp_droop (DR11, C1) | at least 95% | 95.3% | ff_hot | met |
+| vvc_droop (DR11) | at least 95% | 96.0% | ff_hot | met |
+| bitline_dip (C1) | at most 100 mV | 252.6 mV | fs_hot, 85 C | missed, open |
 | trim_table, trim_table_ends (C3) | pick equals the table | 0 mismatches | every corner and temperature end | met |
 | power_reads | at most 0 | 0 | tt | met |
 
@@ -230,29 +230,28 @@ CI, with its results in `build/crossings/`:
 
 ## 7. Run records
 
-The records below come from the CI run of commit f69e6a8 on 2026-12-25
+The records below come from the CI run of commit 7dbb618 on 2026-12-26
 (`.ci/run` on a clean clone with an empty HOME), on a machine with 8 cores,
-and the device count from `make count` on the same commit. Each ngspice run is
-one thread that keeps a core busy, so the CPU minutes of a bench are read as
-the sum of its runs' times from deck to last output file.
+and the device count from `make count` on the same netlists. Each ngspice run
+is one thread that keeps a core busy, so the CPU minutes of a bench are read
+as the sum of its runs' times from deck to last output file.
 
 | Record | Value |
 |---|---|
-| Transistors in the whole macro, controller cells included (`make count`) | 3924 |
-| Estimated wire loads (cparasitic) | 60 |
-| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot | 53.9, 57.7, 51.9, 55.6, 50.2 CPU minutes |
-| trim, 15 runs | 69.1 CPU minutes |
-| sa_offset on the schematic column, 50 samples | 26.1 CPU minutes |
-| sa_offset on the extracted column, 50 samples (`signoff/sram_column.toml`) | 32.7 CPU minutes |
+| Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
+| Estimated wire loads (cparasitic) in the macro's netlists | 28 |
+| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot | 50.2, 50.6, 48.1, 50.2, 47.6 CPU minutes |
+| trim, 15 runs | 146.6 CPU minutes |
+| sa_offset on the extracted column, 50 samples, in each configuration | 13.2 and 14.3 CPU minutes |
 | macro_power at tt | 8.4 CPU minutes |
-| macro_leakage at ff_hot | 4.1 CPU minutes |
-| bitcell_snm, 110 runs | 0.7 CPU minutes |
-| Whole CI run, user CPU time | 407 CPU minutes |
-| Whole CI run, wall time | 62 minutes |
+| macro_leakage at ff_hot | 5.1 CPU minutes |
+| bitcell_snm, 110 runs | about 0.6 CPU minutes (whole-second file times) |
+| Whole CI run, user CPU time | 434 CPU minutes |
+| Whole CI run, wall time | 58 minutes |
 | Last lines | SIGNOFF OPEN sram16x16 (every failure on `signoff/pending`), SIGNOFF PASS sram_column |
 
-The whole run takes about twice the 200 CPU minutes that would let it land
-within 120 minutes on a machine with 2 cores, and twice the 30-minute aim on
-8 cores. The five macro_rw runs go in parallel and set the wall time. A looser
-solver tolerance stalled at the cold corners (`doc/solver.rst`), so this
-stays open.
+The whole run takes more than twice the 200 CPU minutes that would let it
+land within 120 minutes on a machine with 2 cores, and twice the 30-minute
+aim on 8 cores. The five macro_rw runs go in parallel and set the wall time;
+the trim deck runs at the tighter tolerance that its split needs
+(`doc/solver.rst`). This stays open (`signoff/pending`, ci_cpu_time).
