@@ -331,9 +331,10 @@ loads. The findings and what was done with each are below.
    * - V5
      - medium
      - macro_rw's two wakes did not hold the rule's two cases.
-     - One wake 7.0 ns ahead of an edge that writes word 3, read back among
-       the retention reads; one 6.9 ns ahead, whose first access is a read
-       one period later and gives the wake figure.
+     - One wake exactly t_wake ahead of an edge that writes word 3, read
+       back among the retention reads; one 0.1 ns less ahead, whose first
+       access is a read one period later and gives the wake figure (t_wake
+       7 ns when built, 6.75 ns since C7).
      - ``macro_rw``, rows wake and retention; ``tests/test_sequence.py``
    * - V6
      - medium
