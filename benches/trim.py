@@ -13,6 +13,7 @@ code whose split reaches 100 mV is chosen, and the access time at that code
 is printed with it.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,7 @@ LOAD_COLUMNS = 15
 # extraction of layout/sram_column.tcl (23.1, 1.20, 0.78, 1.32 and 7.05 fF)
 WIRE_FF = {"bl": 23, "wl": 1.2, "pre_n": 0.8, "we_p": 1.3, "sae": 7}
 NS = 1e-9
+TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
 
 
 # -----------------------------------------------------------------------------
@@ -70,6 +72,16 @@ def pin_waves(read_plan, trims):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
+def rail_units(top_text):
+    """Header and decoupling units of each gated rail, counted in the top netlist so both decks agree."""
+    units = {}
+    for prefix in ("xheader_p", "xheader_c", "xdecap_p", "xdecap_c"):
+        units[prefix] = len(re.findall(rf"(?im)^{prefix}\d+\s", top_text))
+        if not units[prefix]:
+            raise ngspice_run.BenchError(f"the top netlist has no {prefix} instance")
+    return units
+
+
 def deck(read_plan, trims, header, netlist):
     wordlines = " ".join(f"wl{row}" for row in range(16))
     lines = ["trim: far-row read path at every sense-enable code",
@@ -96,10 +108,11 @@ def deck(read_plan, trims, header, netlist):
     din_q = " ".join(f"din_q{bit}" for bit in range(15, -1, -1))
     lines += ["", "* power control and rails",
               "xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd 0 sram_power_ctrl"]
-    lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(7)]
-    lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(3)]
-    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(20)]
-    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(8)]
+    units = rail_units(TOP.read_text())
+    lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(units["xheader_p"])]
+    lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(units["xheader_c"])]
+    lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(units["xdecap_p"])]
+    lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(units["xdecap_c"])]
     lines += ["", "* controller, strobes and rows",
               f"xctrl clk ce we zero zero zero zero {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
               f"+ {din_q} row_go wr_go rd_go vvc 0 sram_ctrl",

@@ -135,7 +135,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    the vvc dips come at the clock edges. Release already reaches 6.75 ns at
    ss_cold, so more decoupling was not added.
 
-   A run of the first 260 ns of ``macro_rw`` at ff_hot with a 0 V source in
+   A run of the first 260 ns of ``macro_rw`` at ff_hot (schematic column, run
+   with ngspice by hand) with a 0 V source in
    the vvp feed of each block (trapezoidal rule, 5 headers and 12 units)
    showed where the charge goes in a read: from 0.9 ns to 1.5 ns after the
    edge, as sae fires, the 16 columns draw 1.0 pC (about 62 fC each), the
@@ -147,7 +148,7 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    same product of the two (0.47, 0.35, 0.29, 0.25 nA a um and 6.0, 7.7,
    9.5, 11.3 kohm um for L 0.3, 0.4, 0.5, 0.6 um), so the trade is width
    for leakage. The fix is 20 decoupling units on vvp and 8 on vvc with 7
-   and 3 header units: the 260 ns cut gives 96.0% and 96.1% at ff_hot,
+   and 3 header units: the 260 ns cut (schematic column, by hand) gives 96.0% and 96.1% at ff_hot,
    96.5% and 96.4% at fs_hot and 96.9% and 96.5% at sf_cold, vvp reaches
    95% 5.2 ns (ss_cold) and 5.8 ns (fs_hot) after wake, before release, and
    macro_leakage gives 464.3 nA at ff_hot (445.4 nA with 5 and 3 headers,
@@ -237,6 +238,14 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    14 of 50 mismatch samples gave no value. The bench now reads dq 3 ns after
    sae, the time that a read leaves the sense amplifier before its reset at
    the falling clock edge.
+
+4.13 Cell states not set on the extracted column
+   The first trim runs on the extracted column stopped at the deck's first
+   ``.ic`` line with '.ic syntax error': signoff's extraction is flat and
+   names the node q of cell xcell0 as xcell0_q, while the decks wrote
+   xcell0.q. ``ngspice_run.cell_joiner`` now reads the column netlist and
+   gives the decks '.' or '_'; ``tests/test_trim_offset.py`` holds a
+   schematic, an extracted and a garbled case.
 
 5. Read path repairs
 --------------------
@@ -330,7 +339,7 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    the core_n pair 1.2 um), the two rising stages of the release delay have
    0.6 um pull-ups instead of 1.0 um, and the larger headers of 3.7 bring the
    rails up sooner. Release after a 1 us power-down in a short deck
-   (trapezoidal rule) moved from 6.83 ns to 6.11 ns at ss_cold and to
+   (trapezoidal rule, schematic column, run with ngspice by hand) moved from 6.83 ns to 6.11 ns at ss_cold and to
    5.90 ns at fs_hot, with vvp at 95% before it at both.
 
 5.7 Trim table first measured without the bitline wire loads
@@ -349,7 +358,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    and the macro's benches keep the estimate.
 
 5.9 Split read a few mV high at the default tolerance
-   The trim deck of tt at 85 C gave a split of 98.5 mV at code 1 with gear at
+   The trim deck of tt at 85 C (schematic column with its wire estimates,
+   run with ngspice by hand) gave a split of 98.5 mV at code 1 with gear at
    ``reltol = 1e-4``, 105.9 mV with the trapezoidal rule at the same
    tolerance, and 94.5 mV and 94.4 mV with either at ``1e-5``
    (``doc/solver.rst`` 2.2). The split is taken on a bitline slope of about
@@ -360,7 +370,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
 5.10 Offset decisions stepped at 5 ps throughout
    Each offset decision ran ``tran 5p 6.1n`` with no largest step, so
    ngspice never took a step over 5 ps. A largest step of 50 ps gives the
-   same offsets on three samples in 43% of the CPU time
+   same offsets on three samples of the extracted column (``signoff sim``)
+   in 43% of the CPU time
    (``doc/solver.rst`` 2.3).
 
 

@@ -219,3 +219,22 @@ def test_cell_nodes_of_the_extracted_column_are_flat():
 def test_column_with_no_cell_zero_fails(text):
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.cell_joiner(text)
+
+
+# -----------------------------------------------------------------------------
+# Rails of the trim deck
+# -----------------------------------------------------------------------------
+def test_rail_units_counted_from_the_top():
+    text = "xheader_p0 vdd vvp hdr_n sram_header\nxheader_p1 vdd vvp hdr_n sram_header\n" \
+           "xheader_c0 vddl vvc hdr_n sram_header\nxdecap_p0 vvp vss sram_decap\n" \
+           "xdecap_c0 vvc vss sram_decap\nxdecap_c1 vvc vss sram_decap\nxdecap_c2 vvc vss sram_decap\n"
+    assert trim.rail_units(text) == {"xheader_p": 2, "xheader_c": 1, "xdecap_p": 1, "xdecap_c": 3}
+
+
+def test_rail_units_of_the_committed_top():
+    assert trim.rail_units(trim.TOP.read_text()) == {"xheader_p": 7, "xheader_c": 3, "xdecap_p": 20, "xdecap_c": 8}
+
+
+def test_top_without_a_controller_header_fails():
+    with pytest.raises(ngspice_run.BenchError):
+        trim.rail_units("xheader_p0 vdd vvp hdr_n sram_header\nxdecap_p0 vvp vss sram_decap\nxdecap_c0 vvc vss sram_decap\n")

@@ -134,7 +134,8 @@ Release (the last of the controller reset, the data-register reset, the
 output hold and the wordline clamps) must come at most 6.25 ns after wake,
 0.5 ns ahead of t_wake, so that ready is high before the first edge that
 t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a crossing of the ranges
-outside CI, a short deck of one power-down (`doc/crossings.rst`) released at
+outside CI, a short deck of one power-down on the schematic column, run with
+ngspice by hand (`doc/crossings.rst`), released at
 6.98 ns, too late for an edge 6.75 ns after wake; with the edge 7 ns
 after wake the write there read back correctly. The data registers leave reset before the access
 flip-flop does, so no edge can start an access while the address or data is
@@ -151,7 +152,7 @@ taken at that code, and the offset is measured without trim. The table below
 gives the code that the search picked at each corner and temperature, and the
 split and access time at that code. The figures come from
 `signoff sim signoff/sram16x16.toml trim` on the extracted column, with the
-netlists of the commit that measured it (the trim deck at `reltol = 1e-5`,
+netlists of commit 7dbb618, whose CI run picked the same codes (the trim deck at `reltol = 1e-5`,
 `doc/solver.rst`; its 15 load columns carry the drawn column's wiring).
 `benches/trim_codes.csv` holds
 the same codes for the benches, and the rows trim_table and trim_table_ends
