@@ -22,7 +22,6 @@ import sequence  # noqa: E402
 import stimulus  # noqa: E402
 import trim_table  # noqa: E402
 
-TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
 
 # Solver settings of each bench (doc/solver.rst records the comparison)
 OPTIONS = {"macro_rw": "klu method=trap", "macro_power": "klu method=trap", "macro_leakage": "klu"}
@@ -31,7 +30,7 @@ MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55}
 
 def includes(header, netlist):
     text = Path(netlist).read_text()
-    found = ngspice_run.project_includes(text, ["sram16x16"], extra=[TOP])
+    found = ngspice_run.project_includes(text, ["sram16x16"], extra=[ngspice_run.TOP])
     return [str(header), str(netlist), os.path.expandvars(ngspice_run.KIT_CELLS)] + [line.split('"')[1] for line in found]
 
 

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "sram16x16.spice"
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROJECT_NETLISTS = ["spice/sram_rows.spice", "build/netlist/*.spice", "build/ctrl/sram_ctrl.spice"]
 

@@ -34,7 +34,6 @@ LOAD_COLUMNS = 15
 # extraction of layout/sram_column.tcl (23.1, 1.20, 0.78, 1.32 and 7.05 fF)
 WIRE_FF = {"bl": 23, "wl": 1.2, "pre_n": 0.8, "we_p": 1.3, "sae": 7}
 NS = 1e-9
-TOP = ngspice_run.ROOT / "spice" / "sram16x16.spice"
 
 
 # -----------------------------------------------------------------------------
@@ -108,7 +107,7 @@ def deck(read_plan, trims, header, netlist):
     din_q = " ".join(f"din_q{bit}" for bit in range(15, -1, -1))
     lines += ["", "* power control and rails",
               "xpower wake rst_n vvp vvc hdr_n dis clamp_on hold rst_core_n rst_data_n vdd 0 sram_power_ctrl"]
-    units = rail_units(TOP.read_text())
+    units = rail_units(ngspice_run.TOP.read_text())
     lines += [f"xheader_p{k} vdd vvp hdr_n sram_header" for k in range(units["xheader_p"])]
     lines += [f"xheader_c{k} vddl vvc hdr_n sram_header" for k in range(units["xheader_c"])]
     lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(units["xdecap_p"])]

@@ -232,7 +232,7 @@ def test_rail_units_counted_from_the_top():
 
 
 def test_rail_units_of_the_committed_top():
-    assert trim.rail_units(trim.TOP.read_text()) == {"xheader_p": 7, "xheader_c": 3, "xdecap_p": 20, "xdecap_c": 8}
+    assert trim.rail_units(ngspice_run.TOP.read_text()) == {"xheader_p": 7, "xheader_c": 3, "xdecap_p": 20, "xdecap_c": 8}
 
 
 def test_top_without_a_controller_header_fails():
