@@ -85,8 +85,8 @@ reviews (`doc/design_review.rst`).
 
 The bit column is drawn by `layout/sram_column.tcl` and signed off on its own
 in `signoff/sram_column.toml` (kind analog). The table below gives its
-figures from the same CI run; sa_offset there is simulated on the extracted
-column.
+figures from the same CI run (7dbb618); everything here is from the drawn
+layout, and sa_offset is simulated on the extracted column.
 
 | Check or row | Figure | Status |
 |---|---|---|
@@ -94,7 +94,7 @@ column.
 | LVS | 146 devices and 27 ports match | met |
 | Area (`sram_column.area_um2`) | 466.4 um2, 3.90 um by 119.6 um | |
 | Extracted wiring capacitance | 176.0 fF | |
-| sa_offset, mean and 3 sigma of 50 samples, extracted | -27.5 mV to 28.1 mV | met |
+| sa_offset, mean and 3 sigma of 50 samples, extracted | -27.4 mV to 28.0 mV | met |
 | LU.b and wide-metal spacing (`make layout-rules`) | 0 violations | met |
 | Planted layout fault (via on bl left out) | caught by LVS | met |
 
