@@ -106,7 +106,7 @@ def bit_errors(table, plan, index, vdd):
 
 
 def read_errors(table, plan, group, vdd):
-    reads = [index for index, cycle in enumerate(plan.cycles) if cycle.group == group]
+    reads = [index for index, cycle in enumerate(plan.cycles) if group in cycle.group.split()]
     if not reads:
         raise MeasureError(f"the plan {plan.name} has no read in group {group}")
     return sum(bit_errors(table, plan, index, vdd) for index in reads)

@@ -9,36 +9,45 @@ bitlines are held by the bench at a common level 50 mV below vdd with a
 difference dv (bl less blb), sae fires, and dq tells which side won 3 ns
 later, the time that a read leaves the sense amplifier before its reset. The
 offset is the dv at which the decision changes, found by bisection to 0.5 mV.
+
+One ngspice session in pipe mode makes all the decisions of a sample: the
+deck is read once, and each decision sets the two bitline sources with alter
+and runs its transient, so the models are not read again for each one.
 """
 
-import itertools
 import os
 import re
+import select
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
 import search  # noqa: E402
 
-RANGE_MV = 150.0
+RANGE_MV = 80.0
 COMMON_BELOW_VDD = 0.05
+DECISION_MINUTES = 5
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|could not find|"
+                    r"undefined parameter|no such vector|measure.*failed", re.I | re.M)
 
 
-def deck(header, netlist, dv_mv):
+def deck(header, netlist):
+    """The column with its bitlines held at the common level; each decision sets their difference."""
     wordlines = " ".join(["0"] * 16)
     return "\n".join([
-        "sa_offset: one decision of the column sense amplifier",
+        "sa_offset: decisions of the column sense amplifier",
         f'.include "{header}"', f'.include "{netlist}"', f".include {ngspice_run.KIT_CELLS}",
-        f".param dv={dv_mv / 1000:.6g}",
         "",
         "vsupply vdd_source 0 {vdd}", "rsupply vdd_source vdd 1",
         "vperiphery vvp_source 0 {vdd}", "rperiphery vvp_source vvp 1",
         "vbench vbench 0 {vdd}",
         "",
         "* bitlines held through 1 kohm once precharge is off",
-        "vbl  bl_source  0 {vdd - %g + dv / 2}" % COMMON_BELOW_VDD,
-        "vblb blb_source 0 {vdd - %g - dv / 2}" % COMMON_BELOW_VDD,
+        "vbl  bl_source  0 {vdd - %g}" % COMMON_BELOW_VDD,
+        "vblb blb_source 0 {vdd - %g}" % COMMON_BELOW_VDD,
         "rbl  bl_source  bl  1k",
         "rblb blb_source blb 1k",
         "",
@@ -54,14 +63,21 @@ def deck(header, netlist, dv_mv):
         "",
         f"xcolumn {wordlines} pre_n idle idle sae rst_n dq bl blb vdd vvp 0 sram_column",
         "",
-        ".control",
-        "tran 5p 6.1n 0 50p",
-        "meas tran dq_level find v(dq) at=6n",
-        "let input = (v(bl) - v(blb)) * 1000",
-        "meas tran input_mv find input at=2.98n",
-        ".endc",
         ".end",
     ]) + "\n"
+
+
+def decision_commands(vdd, dv_mv, marker):
+    """The commands of one decision, ending with a line that echoes the marker."""
+    common = vdd - COMMON_BELOW_VDD
+    return [f"alter vbl dc = {common + dv_mv / 2000:.9g}",
+            f"alter vblb dc = {common - dv_mv / 2000:.9g}",
+            "tran 5p 6.1n 0 50p",
+            "meas tran dq_level find v(dq) at=6n",
+            "let input = (v(bl) - v(blb)) * 1000",
+            "meas tran input_mv find input at=2.98n",
+            "destroy all",
+            f"echo {marker}"]
 
 
 def parse_decision(text, vdd, dv_mv):
@@ -81,9 +97,56 @@ def parse_decision(text, vdd, dv_mv):
     return value > vdd / 2
 
 
-def decision(header, netlist, folder, vdd, dv_mv, runs=itertools.count(1)):
-    log = ngspice_run.run(deck(header, netlist, dv_mv), folder, f"decision{next(runs)}", minutes=5)
-    return parse_decision(log.read_text(), vdd, dv_mv)
+class Session:
+    """One ngspice in pipe mode on the deck; decide(dv) runs one decision and returns whether bl won."""
+
+    def __init__(self, header, netlist, folder, vdd):
+        self.folder, self.vdd, self.count = Path(folder), vdd, 0
+        (self.folder / "sa_offset.sp").write_text(deck(header, netlist))
+        self.log = open(self.folder / "sa_offset.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "sa_offset.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise ngspice_run.BenchError("ngspice is not installed") from None
+
+    def output_until(self, marker):
+        """ngspice's output up to the line that echoes the marker."""
+        stream, text, deadline = self.process.stdout.fileno(), b"", time.monotonic() + DECISION_MINUTES * 60
+        end = f"\n{marker}\n".encode()
+        while end not in b"\n" + text:
+            left = deadline - time.monotonic()
+            ready, _, _ = select.select([stream], [], [], max(left, 0))
+            if not ready:
+                raise ngspice_run.BenchError(f"decision {self.count} ran past {DECISION_MINUTES} minutes")
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                raise ngspice_run.BenchError(f"ngspice ended during decision {self.count}: exit {self.process.wait()}")
+            text += chunk
+        return text.decode(errors="replace")
+
+    def decide(self, dv_mv):
+        self.count += 1
+        marker = f"decision_{self.count}_done"
+        self.process.stdin.write(("\n".join(decision_commands(self.vdd, dv_mv, marker)) + "\n").encode())
+        self.process.stdin.flush()
+        text = self.output_until(marker)
+        self.log.write(f"* decision {self.count} at dv = {dv_mv:.4f} mV\n{text}\n")
+        if bad := FAILED.search(text):
+            raise ngspice_run.BenchError(f"ngspice failed in decision {self.count}: {bad.group(0).strip()}")
+        return parse_decision(text, self.vdd, dv_mv)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
 
 
 def main():
@@ -92,7 +155,11 @@ def main():
         netlist = ngspice_run.environment_path("SIGNOFF_NETLIST")
         folder = ngspice_run.environment_path("SIGNOFF_DIR")
         vdd = float(os.environ["SIGNOFF_VDD"])
-        offset = search.threshold(lambda dv: decision(header, netlist, folder, vdd, dv), -RANGE_MV, RANGE_MV)
+        session = Session(header, netlist, folder, vdd)
+        try:
+            offset = search.threshold(session.decide, -RANGE_MV, RANGE_MV)
+        finally:
+            session.close()
     except (ngspice_run.BenchError, search.SearchError, KeyError, ValueError) as error:
         raise SystemExit(f"sa_offset.py: error: {error}") from None
     print(f"offset_mv = {offset:.4g}")

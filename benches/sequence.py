@@ -24,7 +24,7 @@ class Cycle:
     din: int = 0
     clock: bool = True
     expect: int | None = None
-    group: str = ""
+    group: str = ""          # the groups that a read counts in, separated by spaces
     interrupted: bool = False
 
 
@@ -36,6 +36,7 @@ class Plan:
     wake_rises: list = dataclasses.field(default_factory=list)   # ns
     resets: list = dataclasses.field(default_factory=list)       # (fall, rise) of rst_n in ns
     stop_ns: float = 0.0
+    max_step_ns: float = 1.0   # largest time step of the transient
 
     def edge(self, index):
         return FIRST_EDGE_NS + index * PERIOD_NS
@@ -93,34 +94,38 @@ def reset_during(plan, cycle):
 
 
 def macro_rw():
-    """Checkerboard, then a word of its own at each address for the retention reads.
+    """Checkerboard, then read and overwritten with the inverse address by address, then a power-down.
 
-    A reset falls in the middle of a read (word 5) and of a write (word 7), and
-    the second power-down is entered during a read (word 5). Neither may change
-    another word, so words 0 and 5 are read again after each. The first wake
-    rises exactly WAKE_TO_ACCESS_NS ahead of an edge that writes word 3, the
-    second just under it, so its first access, a read, comes one period later.
+    Each address is read and at once written with the inverse, in rising
+    order (a March element), so a row that opens with another of the same
+    parity shows as a wrong read. A reset falls in the middle of a write
+    (word 7, with the wrong data, written again after it) and of a read (word
+    5, read again after it); every other word is read later, so a change to
+    it shows. The inverse is then read back after 1 us of power-down, and
+    these reads count for both groups. The first wake rises exactly
+    WAKE_TO_ACCESS_NS ahead of an edge that writes word 3, the second just
+    under it, so its first access, a read, comes one period later. The second
+    power-down is entered during a read (word 5), and words 0 and 5 are read
+    after it.
     """
     board = [checkerboard(a) for a in range(16)]
     inverse = [checkerboard(a, inverse=True) for a in range(16)]
-    words = [unique_word(a) for a in range(16)]
     plan = Plan("macro_rw", [Cycle(), Cycle()])
-    plan.cycles += writes(board, "")
-    plan.cycles += reads(board[:5], "errors")
-    reset_during(plan, Cycle(ce=1, addr=5))
-    plan.cycles += reads(board[6:], "errors", range(6, 16))
-    plan.cycles += reads([board[0], board[5]], "errors", [0, 5])
-    plan.cycles += writes(words[:7], "")
-    reset_during(plan, Cycle(ce=1, we=1, addr=7, din=words[7] ^ 0xFFFF))
-    plan.cycles += [Cycle(ce=1, we=1, addr=a, din=words[a]) for a in range(7, 16)]
+    plan.cycles += writes(board[:7], "")
+    reset_during(plan, Cycle(ce=1, we=1, addr=7, din=inverse[7]))
+    plan.cycles += writes(board[7:], "", range(7, 16))
+    for address in range(16):
+        if address == 5:
+            reset_during(plan, Cycle(ce=1, addr=5))
+        plan.cycles += reads([board[address]], "errors", [address])
+        plan.cycles += writes([inverse[address]], "", [address])
     power_down(plan, WAKE_TO_ACCESS_NS)
-    words[3] ^= 0xFFFF
+    words = list(inverse)
+    words[3] = board[3]
     plan.cycles += writes([words[3]], "", [3])
-    plan.cycles += reads(words, "retention")
+    plan.cycles += reads(words, "errors retention")
     power_down(plan, WAKE_TO_ACCESS_NS - 0.1, during_read=5)
     plan.cycles += reads([words[0], words[5]], "retention", [0, 5])
-    plan.cycles += writes(inverse, "")
-    plan.cycles += reads(inverse, "errors")
     plan.cycles.append(Cycle())
     plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
     return plan
@@ -138,8 +143,12 @@ def macro_power():
 
 
 def macro_leakage():
-    """Power-down straight from the initial state, which holds the checkerboard."""
-    plan = Plan("macro_leakage", [Cycle()])
+    """Power-down straight from the initial state, which holds the checkerboard.
+
+    Nothing switches after the entry, so the largest step is 5 ns (the same
+    leakage to 0.1 pA as with 1 ns steps, doc/solver.rst 2.4).
+    """
+    plan = Plan("macro_leakage", [Cycle()], max_step_ns=5.0)
     plan.wake_falls.append(plan.edge(0) + 2.0)
     plan.cycles.append(Cycle(clock=False))
     plan.stop_ns = 4000.0

@@ -120,7 +120,7 @@ def deck(plan, code, includes, options="", joiner="."):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 20p {plan.stop_ns:g}n 0 1n uic",
+              f"tran 20p {plan.stop_ns:g}n 0 {plan.max_step_ns:g}n uic",
               f"wrdata {name}.dat " + " ".join(saved(name)),
               ".endc",
               ".end"]

@@ -26,13 +26,14 @@ import stimulus  # noqa: E402
 import trim_table  # noqa: E402
 
 CODES = [0, 1, 2, 3]
-OPTIONS = "klu reltol=1e-5"   # the split needs the tighter tolerance (doc/solver.rst)
+OPTIONS = "klu method=trap reltol=1e-5"   # the split needs the tighter tolerance (doc/solver.rst)
 SPLIT_MIN_MV = 100.0
+REPEAT = "repeat"   # group of a read that follows a read of the same word, whose dout does not move
 LOAD_COLUMNS = 15
-# Wiring of one drawn column on each line that a load column shares or owns,
-# in fF: the sums of the capacitors on bl, wl0, pre_n, we_p and sae in signoff's
-# extraction of layout/sram_column.tcl (23.1, 1.20, 0.78, 1.32 and 7.05 fF)
-WIRE_FF = {"bl": 23, "wl": 1.2, "pre_n": 0.8, "we_p": 1.3, "sae": 7}
+# Lines whose wiring a load column copies from the measured column: the
+# column's node of each (the far wordline for the wordline)
+WIRED = {"bl": "bl", "blb": "blb", "wl": "wl0", "pre_n": "pre_n", "we_p": "we_p", "sae": "sae"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NS = 1e-9
 
 
@@ -40,12 +41,21 @@ NS = 1e-9
 # Plan
 # -----------------------------------------------------------------------------
 def plan():
-    """Per code: an idle edge that takes the new trim, then write 1, read, write 0, read."""
+    """Two idle edges, then per code: write 1, read, read again, write 0, read, read again.
+
+    The code is set up with the first write. The first read of each word
+    moves dout and gives the access time; the second reads the same word of
+    the same row again, the history of those tried that gives the least split
+    (2 mV to 4 mV less than a read after a write, doc/solver.rst 2.4), and
+    gives a split only. Every read gives a bitline dip.
+    """
     cycles, trims = [sequence.Cycle(), sequence.Cycle()], [CODES[0], CODES[0]]
     for code in CODES:
-        cycles += [sequence.Cycle(), sequence.Cycle(ce=1, we=1, din=1), sequence.Cycle(ce=1, expect=1, group=f"code{code}"),
-                   sequence.Cycle(ce=1, we=1, din=0), sequence.Cycle(ce=1, expect=0, group=f"code{code}")]
-        trims += [code] * 5
+        for word in (1, 0):
+            cycles += [sequence.Cycle(ce=1, we=1, din=word),
+                       sequence.Cycle(ce=1, expect=word, group=f"code{code}"),
+                       sequence.Cycle(ce=1, expect=word, group=f"code{code} {REPEAT}")]
+        trims += [code] * 6
     cycles.append(sequence.Cycle())
     trims.append(CODES[-1])
     result = sequence.Plan("trim", cycles)
@@ -79,6 +89,36 @@ def rail_units(top_text):
         if not units[prefix]:
             raise ngspice_run.BenchError(f"the top netlist has no {prefix} instance")
     return units
+
+
+def spice_number(word):
+    """A SPICE value such as 4.4e-16 or 23.1f, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", word.lower())
+    if not match:
+        raise ngspice_run.BenchError(f"unreadable capacitor value {word!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def column_wiring(netlist_text):
+    """Wiring capacitance in farads on each line of WIRED: the sum of the capacitors at its node in sram_column.
+
+    signoff's extraction of the drawn column gives its wiring as capacitors
+    between nodes; the schematic column has none, so its wiring is zero.
+    """
+    body = re.search(r"(?ims)^\s*\.subckt\s+sram_column\b(.*?)^\s*\.ends", netlist_text)
+    if not body:
+        raise ngspice_run.BenchError("the column netlist defines no subcircuit sram_column")
+    totals = {node: 0.0 for node in WIRED.values()}
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise ngspice_run.BenchError(f"unreadable capacitor line {line.strip()!r}")
+        value = spice_number(words[3])
+        for node in {words[1].lower(), words[2].lower()} & set(totals):
+            totals[node] += value
+    return {line: totals[node] for line, node in WIRED.items()}
 
 
 def deck(read_plan, trims, header, netlist):
@@ -126,18 +166,19 @@ def deck(read_plan, trims, header, netlist):
               f"xcolumn {wordlines} pre_n we_p din_q0 sae rst_core_n dq0 bl blb vdd vvp 0 sram_column",
               "xdout dq0 hold dout0 vvp 0 sram_dout",
               "cload_dout0 dout0 0 10f",
-              "", "* loads of the other 15 bits on the far wordline and the strobes, with a drawn column's wiring"]
+              "", "* loads of the other 15 bits on the far wordline and the strobes, each with the wiring",
+              "* that the measured column's netlist holds on the same lines, scaled by the kit's",
+              "* capacitor corner as the other wire estimates are"]
+    wiring = column_wiring(Path(netlist).read_text())
+    wires = [("a", "lbl{k}", "bl"), ("b", "lblb{k}", "blb"), ("w", "wl0", "wl"),
+             ("p", "pre_n", "pre_n"), ("e", "we_p", "we_p"), ("s", "sae", "sae")]
     for k in range(1, LOAD_COLUMNS + 1):
         lines += [f"xload_cell{k}  lbl{k} lblb{k} wl0 vdd 0 sram_bitcell",
                   f"xload_pre{k}   lbl{k} lblb{k} pre_n vvp sram_precharge",
                   f"xload_write{k} lbl{k} lblb{k} din_q{k} we_p vvp 0 sram_write_driver",
-                  f"xload_sense{k} lbl{k} lblb{k} sae lq{k} lqb{k} vvp 0 sram_sense_amp",
-                  f"xload_wire{k}a lbl{k}  0 cparasitic c={WIRE_FF['bl']}f",
-                  f"xload_wire{k}b lblb{k} 0 cparasitic c={WIRE_FF['bl']}f",
-                  f"xload_wire{k}w wl0 0 cparasitic c={WIRE_FF['wl']}f",
-                  f"xload_wire{k}p pre_n 0 cparasitic c={WIRE_FF['pre_n']}f",
-                  f"xload_wire{k}e we_p 0 cparasitic c={WIRE_FF['we_p']}f",
-                  f"xload_wire{k}s sae 0 cparasitic c={WIRE_FF['sae']}f"]
+                  f"xload_sense{k} lbl{k} lblb{k} sae lq{k} lqb{k} vvp 0 sram_sense_amp"]
+        lines += [f"xload_wire{k}{tag} {node.format(k=k)} 0 cparasitic c={wiring[line]:.6g}"
+                  for tag, node, line in wires if wiring[line] > 0]
     lines += ["", "* initial state, a checkerboard down the column and along the far row"]
     joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
     lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0, joiner) for row in range(16)]
@@ -153,17 +194,23 @@ def deck(read_plan, trims, header, netlist):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-def read_figures(table, read_plan, index, vdd):
-    """Split at sae 50% in mV (signed so that a right read is positive) and access time in ns."""
+def read_split_mv(table, read_plan, index, vdd):
+    """Split at sae 50% in mV, signed so that a right read is positive."""
     cycle = read_plan.cycles[index]
     edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
     fire = macro_post.first_crossing(table, "sae", vdd / 2, True, edge, stop, "sae")
     high, low = ("bl", "blb") if cycle.expect else ("blb", "bl")
-    split = (macro_post.value_at(table, high, fire) - macro_post.value_at(table, low, fire)) * 1000
+    return (macro_post.value_at(table, high, fire) - macro_post.value_at(table, low, fire)) * 1000
+
+
+def read_access_ns(table, read_plan, index, vdd):
+    """Clock at 50% to dout at 90% of its swing, for a read whose word differs from the last one."""
+    cycle = read_plan.cycles[index]
+    edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
     clock = macro_post.first_crossing(table, "clk", vdd / 2, True, edge - 0.5 * NS, edge + 0.5 * NS, "clk")
     level, rising = (0.9 * vdd, True) if cycle.expect else (0.1 * vdd, False)
     settled = macro_post.first_crossing(table, "dout0", level, rising, edge, stop, "dout0")
-    return split, (settled - clock) / NS
+    return (settled - clock) / NS
 
 
 def bitline_dip_mv(table, read_plan, index, vdd):
@@ -180,15 +227,17 @@ def bitline_dip_mv(table, read_plan, index, vdd):
 
 
 def code_figures(table, read_plan, vdd):
-    """For each code the worse split, the slower access and the deeper bitline dip of its two reads."""
+    """For each code the least split and deepest bitline dip of its four reads, and the slower access of two."""
     result = {}
     for code in CODES:
-        reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.group == f"code{code}"]
-        if len(reads) != 2:
-            raise macro_post.MeasureError(f"code {code} has {len(reads)} reads, not 2")
-        pairs = [read_figures(table, read_plan, index, vdd) for index in reads]
+        reads = [index for index, cycle in enumerate(read_plan.cycles) if f"code{code}" in cycle.group.split()]
+        timed = [index for index in reads if REPEAT not in read_plan.cycles[index].group.split()]
+        if len(reads) != 4 or len(timed) != 2:
+            raise macro_post.MeasureError(f"code {code} has {len(reads)} reads and {len(timed)} timed, not 4 and 2")
+        split = min(read_split_mv(table, read_plan, index, vdd) for index in reads)
+        access = max(read_access_ns(table, read_plan, index, vdd) for index in timed)
         dip = max(bitline_dip_mv(table, read_plan, index, vdd) for index in reads)
-        result[code] = (min(split for split, _ in pairs), max(access for _, access in pairs), dip)
+        result[code] = (split, access, dip)
     return result
 
 

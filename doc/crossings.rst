@@ -10,51 +10,80 @@ Crossings
 
 The corners of the sign-off hold slow devices cold and fast devices hot at
 high supply. The crossings below were run once outside CI with
-``signoff sim signoff/sram16x16.toml BENCH --corner C --at X`` on the
-schematic of the commit that added this page, as ``make crossings`` runs
-them. The offset figure is the nominal one (no mismatch).
+``signoff sim signoff/sram16x16.toml BENCH --corner C --at X --samples 0``,
+as ``make crossings`` runs them, on the netlists and benches of the commit that added these rows
+(extracted column, the trim deck that reads each word twice). The offset
+figure is the nominal one (no mismatch). Where a trim run names a
+temperature that the crossing does not, signoff added it from the rows'
+temperature ends.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 48
+   :widths: 28 22 50
 
    * - Crossing
      - Bench
      - Result
    * - slow devices, 1.08 V, 85 C
-     - bitcell_snm, sa_offset
-     - read SNM 220.4 mV; offset 0.15 mV
-   * - fast devices, 1.08 V, 85 C and -40 C
-     - bitcell_snm, sa_offset
-     - read SNM 152.9 mV at 85 C and 198.8 mV at -40 C, 2.9 mV over the
-       150 mV row at 85 C; offset 0.15 mV
+     - bitcell_snm, trim, sa_offset
+     - read SNM 220.4 mV; code 3 as in the table, split 106.1 mV, access
+       3.193 ns; offset 1.09 mV. The rows of this point also run in CI
+       (``--at temp=85`` at ss_cold).
+   * - fast devices, 1.08 V, 85 C
+     - bitcell_snm, trim, sa_offset
+     - read SNM 152.9 mV (2.9 mV over the 150 mV row); code 3 as in the
+       table for ff_hot at 85 C, split 139.2 mV, access 2.009 ns; offset
+       1.41 mV
+   * - fast devices, 1.08 V, -40 C (added from the trim rows)
+     - bitcell_snm, trim
+     - read SNM 198.8 mV; the search picks code 3 (153.4 mV, access
+       1.934 ns), but the table gives code 2 for ff_hot at -40 C, and code 2
+       gives 90.5 mV here. Row trim_table_ends is missed at this crossing
+       (``signoff/pending``, crossings).
    * - fast devices, 1.32 V, -40 C
-     - bitcell_snm, sa_offset
-     - read SNM 225.9 mV; offset 0.15 mV
+     - bitcell_snm, trim, sa_offset
+     - read SNM 225.9 mV; code 2 as in the table, split 102.3 mV, access
+       1.261 ns; offset 1.41 mV. The rows of this point also run in CI.
+   * - slow devices, 1.08 V, -40 C, best-case resistors, capacitors and
+       bipolars
+     - trim, run with ngspice by hand on signoff's deck with the header's
+       three passive libraries swapped
+     - code 3 as in the table, split 133.6 mV (109.3 mV with worst-case
+       passives), access 3.065 ns
+   * - fast devices, 1.32 V, 85 C, worst-case resistors, capacitors and
+       bipolars
+     - trim, run likewise
+     - code 3 as in the table, split 142.5 mV (159.8 mV with best-case
+       passives), access 1.443 ns; code 2 gives 85.0 mV
    * - slow devices, 1.08 V, 85 C
      - macro_rw
-     - release 7.94 ns after wake (clamp_on 7.31 ns, rst_data_n 7.39 ns,
-       hold 7.42 ns, rst_core_n 7.94 ns), so the write at the first edge that
-       the 7 ns rule allows was ignored and word 3 read back its old value
-       (16 retention errors); no error in the checkerboard reads and writes;
-       wake to the first valid read 19.89 ns. This run was on the netlists
-       before the repair of ``doc/failures.rst`` 5.6.
-   * - slow devices, 1.08 V, 85 C
-     - a short deck of ``macro_rw``'s first wake (idle, 1 us of power-down,
-       wake 7 ns ahead of an edge that writes word 3, then a read of it),
-       trapezoidal rule, schematic column, code 2, run with ngspice by hand
-       outside signoff, after the repair of ``doc/failures.rst`` 5.6
-     - release 6.98 ns after wake (clamp_on 6.49 ns, hold 6.46 ns,
-       rst_data_n 6.64 ns, rst_core_n 6.98 ns), vvp at 95% 6.13 ns after
-       wake; the write at the edge 7 ns after wake was taken and read back
-       (0 errors). Release is 0.73 ns past the 6.25 ns of the release row,
-       which judges the corners only.
+     - release 7.03 ns after the first wake (rst_core_n 7.03 ns, rst_data_n
+       6.59 ns, clamp_on 6.45 ns, hold 6.41 ns) and 7.00 ns after the
+       second, so the write at the edge 6.75 ns after the first wake (the
+       t_wake rule) was ignored whole: no row enable at that edge, and
+       word 3 read back its old value (16 bit errors, counted in rw and in
+       retention). Every other read was right. Wake to the first valid read
+       20.10 ns, over the 20 ns of the wake row; vvp held 96.0%. The bench
+       stopped with an error, as it found no row enable for the row margin at
+       that edge; the figures here were read from its waveforms with the
+       functions of ``benches/macro_post.py``. Release is 0.78 ns past the
+       6.25 ns of the release row, which judges the corners only
+       (``signoff/pending``, crossings).
+
+The passive corners move only the kit's cparasitic estimates (10 % up or
+down): the horizontal wires in the top netlist and the trim deck, and the
+trim deck's load columns, which copy the wiring of the column's netlist.
+signoff's extraction of the drawn column itself has no corner. With both
+scaled together, the split moves by 17 mV to 24 mV between the passive
+corners, and the standard corners (slow devices with worst-case passives,
+fast devices with best-case ones) give the smaller split at slow devices and
+the larger at fast ones.
 
 2. Not run
 ----------
 
-The trim bench was not run at these crossings. The passive corners (slow
-devices with fast passives and the reverse) were not run either, because
-``signoff sim`` sets temperature and supply at a corner but not its resistor
-and capacitor corners; the macro's only passives are the estimated wire loads
-and, in the drawn column, its extracted wiring.
+The passive corners were run on the trim deck only, with the header edited
+by hand, because ``signoff sim`` sets temperature and supply at a corner but
+not its resistor and capacitor corners (``--at cap=bcs`` is taken as a deck
+parameter). bitcell_snm and sa_offset hold no passive. The whole-macro benches
+were run at one crossing only, slow devices at 85 C.

@@ -140,16 +140,21 @@ stood, and each is now part of ``macro_rw``.
      - ``rst_core_n`` clears the access flip-flop at once, which stops every
        strobe. The address and data registers take ``rst_data_n``, whose
        falling edge ``sram_power_ctrl`` delays by about 1 ns.
-     - ``macro_rw``: rst_n falls 1 ns into a read and into a write, and
-       power-down is entered during a read. Words 0 and 5 are read again
-       after each, rows rw and retention
+     - ``macro_rw``: rst_n falls 1 ns into a write (word 7, with the wrong
+       data) and into a read (word 5), and power-down is entered during a
+       read of word 5. Words 7 and 5 are written or read again after the
+       resets and every word is read later; words 0 and 5 are read after
+       the power-down. Rows rw and retention
    * - R2
      - high
      - A decoder that maps two addresses to one row passes the checkerboard,
        whose word depends only on the lowest address bit.
-     - Before the first power-down every address is written with a word of
-       its own, and the retention reads judge those words.
-     - ``macro_rw``, row retention
+     - Every address is read and at once written with the inverse, in
+       rising address order (a March element), so a row that two addresses
+       open reads the other address's new word. Until the plan was cut for
+       CI time (``doc/solver.rst`` 2.4) each address was written with a word
+       of its own before the first power-down instead.
+     - ``macro_rw``, row rw; ``tests/test_sequence.py``
    * - R3
      - medium
      - Reset release on a clock edge could tear a captured address while the
@@ -243,13 +248,15 @@ on the extracted column (CI run of 7dbb618).
    * - C5
      - medium
      - CI took 84 minutes on 8 cores and could not land on 2 cores.
-     - A looser tolerance stalled at the cold corners or moved the reads
-       (``doc/solver.rst``). The whole-macro decks now use the trapezoidal
-       rule at 1e-4 and the offset decisions a 50 ps largest step; the trim
-       deck needs 1e-5 and all benches now simulate the extracted column, so
-       the CI run of 7dbb618 took 434 CPU minutes. Before that the whole run still
-       takes about 400 CPU minutes, twice the 200 of the target, and this
-       stays open.
+     - A looser tolerance stalled at the cold corners or moved the reads by
+       20 ps to 400 ps (``doc/solver.rst`` 2.1), more than the wake row's
+       margin. The whole-macro decks use the trapezoidal rule at 1e-4, the
+       trim deck the trapezoidal rule at 1e-5. ``macro_rw`` was cut from 103
+       to 70 accesses (a March element in place of the words of their own),
+       the trim deck lost its idle edges, the offset decisions of a sample run
+       in one ngspice session, and the leakage deck steps 5 ns (2.3, 2.4).
+       All benches simulate the extracted column. The whole run still takes
+       more than the 200 CPU minutes of the target, and this stays open.
      - CPU minutes of each bench in the README
    * - C6
      - low

@@ -386,8 +386,9 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    load columns (cells, precharge, write drivers and sense amplifiers of the
    schematic) then still lacked the drawn wiring on the lines that they
    share with the measured column, 105 fF on sae and 18 fF on the far
-   wordline among them; with that wiring added (``WIRE_FF`` in
-   ``benches/trim.py``) the wordline rises later and the search picks
+   wordline among them; with that wiring added (first typed in as figures,
+   now read from the column netlist that the bench is given,
+   ``column_wiring`` in ``benches/trim.py``) the wordline rises later and the search picks
    code 3 at every corner but ff_hot, which keeps code 2 (``README.md``
    section 4). Access at the trimmed code rose by about 0.3 ns at tt and
    0.5 ns at ss_cold, which takes the wake figure at ss_cold to within
@@ -409,3 +410,19 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    column (trapezoidal rule, run with ngspice by hand), with no read error.
    The 6 fF estimate now counts the in-array wiring a second time and is
    kept as a margin for the wire from the drivers to the array.
+
+5.13 Split below 100 mV on a repeated read at ff_hot
+   The trim deck read each word once, right after writing it, and picked
+   code 2 at ff_hot with 100.5 mV (CI run of 7dbb618). A deck run by hand at
+   ff_hot (trapezoidal rule at ``reltol = 1e-5``, extracted column) that
+   reads each word a second time gave 97.3 mV at code 2 for the second read
+   of a 0, against 100.9 mV for the first: a user who reads one address
+   twice at ff_hot would sense 2.7 mV under the specification's 100 mV. The
+   read after a read of the same word opens the wordline about 1 ps later
+   than the read after a write (``doc/solver.rst`` 2.4).
+
+   Fix: the trim deck reads each word twice at every code and judges the
+   least split of the four reads, so the search now picks code 3 at ff_hot,
+   and ``benches/trim_codes.csv`` and the whole-macro benches at ff_hot
+   follow it.
+

@@ -26,8 +26,10 @@ in their own decks, where a later ``.options`` line overrides it:
      - gear, ``reltol = 1e-4``, KLU
      - a flat power-down, where the method makes no difference
    * - ``trim``
-     - gear, ``reltol = 1e-5``, KLU
-     - the split at ``reltol = 1e-4`` reads 4 mV high (2.2)
+     - trapezoidal, ``reltol = 1e-5``, KLU
+     - the split at ``reltol = 1e-4`` reads 2 mV to 4 mV high; the
+       trapezoidal rule at ``1e-5`` reads it within 0.4 mV of gear, 1.3 times
+       faster (2.2)
    * - ``sa_offset``
      - gear, ``reltol = 1e-4``, largest step 50 ps
      - the same offsets, 2.3 times faster (2.3)
@@ -80,6 +82,65 @@ trapezoidal rule. It also ran the 260 ns cut at ff_hot, fs_hot and sf_cold
 with the final rails without a stall, and the whole ``macro_rw`` at all five
 corners on the extracted column in the CI run of 7dbb618.
 
+The comparison was made again on the extracted column, with the netlists of
+commit d76ce2b, on the first 260 ns of ``macro_rw`` (run with ngspice by
+hand, one thread each). Access is the slowest read of the cut; the row
+margin, precharge after wordline and vvp are taken over its accesses as
+``macro_rw`` takes them. The first four rows ran the plan of 103 accesses
+(16 writes and 5 reads in the cut), the last four the plan of 70 (2.4; 17
+writes and 3 reads in the cut).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 46
+
+   * - Setting
+     - Corner
+     - CPU seconds
+     - Result
+   * - trapezoidal, ``reltol = 1e-4`` (in use)
+     - tt / ss_cold
+     - 575 / 560
+     - access 2.101 ns / 3.276 ns; precharge after wordline 137.6 ps /
+       95.2 ps; vvp 95.97% / 96.83%
+   * - gear, ``reltol = 1e-3``, supplies set by ``.ic``
+     - tt / ss_cold
+     - 335 / 371
+     - access 53 ps / 150 ps late; precharge after wordline 6 ps / 34 ps
+       longer
+   * - gear, ``reltol = 3e-4``
+     - tt / ss_cold
+     - 527 / 513
+     - access 21 ps / 53 ps late
+   * - trapezoidal, ``reltol = 3e-4``
+     - tt / ss_cold
+     - 379 / 373
+     - access 58 ps / 121 ps late; precharge after wordline 39 ps longer at
+       ss_cold
+   * - trapezoidal, ``reltol = 1e-4`` (in use)
+     - ss_cold
+     - 555
+     - access 3.280 ns; row margin 609.7 ps; precharge after wordline
+       95.2 ps
+   * - trapezoidal, ``reltol = 1e-4``, ``trtol = 14``
+     - ss_cold
+     - 423
+     - access 63 ps late; precharge after wordline 5 ps longer
+   * - trapezoidal, ``reltol = 2e-4``
+     - ss_cold
+     - 417
+     - the same as ``trtol = 14`` to the printed digit
+   * - trapezoidal, ``reltol = 1e-4``, ``chgtol = 1e-13``
+     - ss_cold
+     - 319
+     - access 401 ps late; precharge after wordline 54 ps longer
+
+Every read of every setting was right. The wake row at ss_cold clears 20 ns
+by 0.13 ns, and wake time holds one read's access, so none of the looser
+settings leaves its error inside that margin; ``macro_rw`` stays at
+``reltol = 1e-4``. A setting that reads late reads the precharge margin
+longer, so it would hide a miss of precharge_after_wordline.
+
 2.2 Trim deck
 ~~~~~~~~~~~~~
 
@@ -119,6 +180,49 @@ about 1 mV a ps. Access time moves by under 15 ps. The trim deck therefore
 runs at ``reltol = 1e-5`` (about 1.6 times the CPU time), and every trim
 figure before this change read the split a few mV high.
 
+The comparison was run again on the extracted column, at tt and 85 C, on a
+13-cycle cut of the trim deck that reads each row twice with no write between
+(run with ngspice by hand in ``build/``, one thread each, the netlists of
+commit d76ce2b). Split of the 1 and of the 0 at code 3, in mV, and CPU
+seconds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14
+
+   * - Setting
+     - 1
+     - 0
+     - CPU seconds
+   * - gear, ``reltol = 1e-5``
+     - 146.2
+     - 135.7
+     - 337
+   * - gear, ``reltol = 1e-4``
+     - 149.2
+     - 138.7
+     - 174
+   * - gear, ``reltol = 1e-4``, ``trtol = 1``
+     - 146.4
+     - 135.9
+     - 295
+   * - gear, ``reltol = 1e-5``, ``trtol = 14``
+     - 146.9
+     - 136.4
+     - 293
+   * - trapezoidal, ``reltol = 1e-5``
+     - 146.0
+     - 135.4
+     - 266
+
+The other codes moved alike. The trim deck now runs the trapezoidal rule at
+``reltol = 1e-5``. On a 19-cycle deck that reads after a write as the deck of
+the CI run of 7dbb618 did, without its idle edges, it gave at the five
+corners and at ss 85 C the split of the chosen code within 0.6 mV and the
+access within 3 ps of the gear runs of that CI run (for example 100.2 mV
+against 100.5 mV at ff_hot, 109.1 mV against 109.7 mV at ss_cold), and the
+same code at each.
+
 2.3 Offset decisions
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -130,3 +234,60 @@ extracted column gave the same offsets to the printed digit (1.904 mV,
 Over the 50 samples of the CI run of 7dbb618 the mean and 3 sigma on the
 extracted column read -27.4 mV to 28.0 mV, against -27.5 mV to 28.1 mV with
 5 ps steps in the CI run of f69e6a8.
+
+All decisions of a sample are now made in one ngspice session in pipe mode (``Session`` in ``benches/sa_offset.py``):
+the deck and the kit's models are read once, and each decision sets the two
+bitline sources with ``alter`` and runs its transient. The search range is
+-80 mV to 80 mV instead of -150 mV to 150 mV (eleven decisions instead of
+twelve); the 50 samples of the CI run of 7dbb618 gave a mean of 0.3 mV and a
+sigma of 9.2 mV, so the ends lie more than 8 sigma out, and a sample beyond
+them stops the bench with an error rather than reading a wrong offset.
+Twelve decisions of one sample took 10.7 CPU seconds in one session against
+15.6 as twelve runs. Samples 1, 2 and 3 of the extracted column at tt gave
+2.031 mV, 0.469 mV and 1.406 mV (``signoff sim signoff/sram_column.toml
+sa_offset --corner tt --samples 3``), against 1.904 mV, 0.440 mV and
+1.611 mV before, each within the 0.5 mV resolution of the search.
+
+2.4 Plans and largest step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CPU time of a deck goes with its active cycles: about 180 accepted
+timepoints a 10 ns access on the whole macro, against about 1,200 for a whole
+microsecond of power-down. Three benches were cut where a cycle judged
+nothing that another cycle of the same deck does not judge.
+
+``macro_rw`` held 103 accesses. The checkerboard was written over the
+checkerboard that the cells start in, and the retention reads judged a
+word of its own at each address, written in 16 more cycles, to catch a
+decoder that opens one row for two addresses. The plan now reads each word
+of the checkerboard and at once writes its inverse there, in rising address
+order (a March element), which catches that decoder as well
+(``tests/test_sequence.py``), and the inverse is read back after the first
+power-down, those reads counting both as rw and as retention reads. The
+resets during a write and a read, the two wakes and the power-down during a
+read stay. That is 70 accesses. At ss_cold (extracted column, trapezoidal
+rule, run with ngspice by hand) the whole deck took 34.6 CPU minutes against
+50.6 in the CI run of 7dbb618, with 0 errors, 0 retention errors, wake
+19.86 ns (19.87), release 6.16 ns (6.14), precharge after wordline 95.2 ps
+and vvp 96.8%.
+
+``trim`` had an idle edge before each code to take the new trim. The code
+is now set up with the write ahead of its first read (the trim pins feed the
+sense-enable multiplexer only). In decks run by hand at tt and 85 C (gear,
+``reltol = 1e-5``), reads that followed a read of the same word in the same
+row gave 2 mV to 3.6 mV less split at codes 2 and 3 than reads that followed
+a write, and reads that followed a read of the other far row (row 1) 1.7 mV
+to 3.6 mV more; the wordline reached 90% about 1 ps later in the first and
+2 ps earlier in the second. At ff_hot a read after a read of the same 0 gave
+97.3 mV at code 2, where the read after the write gave 100.9 mV
+(``doc/failures.rst`` 5.13). Each word is therefore read twice: the read
+after its write moves dout and gives the access time, and the read after it
+gives the split that the search judges with the others. That makes 27
+cycles, against 23 before. The history that gives the least split is not
+searched for beyond these three.
+
+``macro_leakage`` runs with a largest step of 5 ns instead of 1 ns, as
+nothing switches after the entry: 117 CPU seconds against 293 at ff_hot,
+with the leakage the same to 0.1 pA (462.83 nA). The same step in
+``macro_rw`` stopped at ss_cold with 'timestep too small' on vdd at the
+entry of the second power-down, so ``macro_rw`` keeps 1 ns.

@@ -66,6 +66,17 @@ def test_each_wrong_bit_counts_once():
     assert macro_post.read_errors(table, plan, "errors", VDD) == 3
 
 
+def test_a_read_of_two_groups_counts_in_each_and_in_no_other():
+    plan = sequence.Plan("test", [sequence.Cycle()])
+    plan.cycles += sequence.reads([0x5555], "errors retention") + sequence.reads([0xAAAA], "retention")
+    plan.cycles.append(sequence.Cycle())
+    table = dout_table(plan, flips={(1, 3), (1, 4), (2, 9)})
+    assert macro_post.read_errors(table, plan, "errors", VDD) == 2
+    assert macro_post.read_errors(table, plan, "retention", VDD) == 3
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.read_errors(table, plan, "error", VDD)
+
+
 def test_data_too_late_counts_as_error():
     plan = read_plan([0xFFFF])
     table = dout_table(plan, delay_ns=9.8)

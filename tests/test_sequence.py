@@ -10,16 +10,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import sequence  # noqa: E402
 
 
-def memory_model(plan):
-    """Replays the plan on an ideal memory; returns the reads whose word differs from the plan's."""
-    memory = {}
+def memory_model(plan, row=lambda address: address):
+    """Replays the plan on a memory whose address opens row(address), starting in the checkerboard.
+
+    Returns the reads whose word differs from the plan's.
+    """
+    memory = {address: sequence.checkerboard(address) for address in range(16)}
     wrong = []
     for index, cycle in enumerate(plan.cycles):
         if not (cycle.clock and cycle.ce) or cycle.interrupted:
             continue
         if cycle.we:
-            memory[cycle.addr] = cycle.din
-        elif cycle.expect is not None and memory.get(cycle.addr) != cycle.expect:
+            memory[row(cycle.addr)] = cycle.din
+        elif cycle.expect is not None and memory.get(row(cycle.addr)) != cycle.expect:
             wrong.append(index)
     return wrong
 
@@ -27,6 +30,12 @@ def memory_model(plan):
 @pytest.mark.parametrize("name", ["macro_rw", "macro_power"])
 def test_every_read_expects_the_word_last_written_there(name):
     assert memory_model(sequence.PLANS[name]()) == []
+
+
+@pytest.mark.parametrize("lost, kept", [(2, 0), (0, 2), (13, 7), (7, 13)])
+def test_rw_plan_fails_a_decoder_that_opens_one_row_for_two_addresses_of_one_parity(lost, kept):
+    plan = sequence.macro_rw()
+    assert memory_model(plan, lambda address: kept if address == lost else address) != []
 
 
 def test_power_plan_writes_the_address_that_it_reads():
@@ -71,3 +80,11 @@ def test_deck_sets_the_trim_pins_to_the_code(code):
     levels = {pin: text.split(f"v{pin}_source {pin}_source 0 pwl(0.0000n ")[1].split(")")[0] for pin in ("trim1", "trim0")}
     assert levels == {"trim1": "{vdd}" if code & 2 else "0", "trim0": "{vdd}" if code & 1 else "0"}
     assert '.include "header.spice"' in text and ".options klu" in text
+
+
+@pytest.mark.parametrize("name, step", [("macro_rw", "1n"), ("macro_leakage", "5n")])
+def test_deck_runs_the_plans_largest_step(name, step):
+    import stimulus
+    text = stimulus.deck(sequence.PLANS[name](), 3, ["header.spice"], "klu")
+    stop = sequence.PLANS[name]().stop_ns
+    assert f"tran 20p {stop:g}n 0 {step} uic" in text.splitlines()

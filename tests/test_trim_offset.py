@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import os
+
 import numpy
 import pytest
 
@@ -11,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import macro_post  # noqa: E402
 import ngspice_run  # noqa: E402
 import sa_offset  # noqa: E402
+import search  # noqa: E402
 import trim  # noqa: E402
 import trim_table as codes  # noqa: E402
 
@@ -19,10 +22,12 @@ NS = 1e-9
 
 
 def trim_table(splits, accesses, swap_sides=False, dips=None, late_dip_mv=0.0):
-    """Reads at the far row: per code, (split of the 1, split of the 0) in mV and access times in ns.
+    """Reads at the far row: per code, the splits of its four reads in mV (1, 1 again, 0, 0 again) and
+    the access times of its two timed reads in ns (1, 0); a read again leaves dout where it was.
 
     dips gives per code the dip of the bitline that stays high while the
-    wordline is open, and late_dip_mv a deeper one after the wordline closes.
+    wordline is open in each read, and late_dip_mv a deeper one after the
+    wordline closes.
     """
     plan, _ = trim.plan()
     times = numpy.arange(0, plan.stop_ns + 0.005, 0.005) * NS
@@ -30,17 +35,20 @@ def trim_table(splits, accesses, swap_sides=False, dips=None, late_dip_mv=0.0):
     clk, sae, dout, wordline = [], [], [], []
     bl, blb = numpy.full(times.shape, VDD), numpy.full(times.shape, VDD)
     order = {code: 0 for code in trim.CODES}
+    timed = {code: 0 for code in trim.CODES}
     for index, cycle in enumerate(plan.cycles):
         edge = plan.edge(index)
         clk += [(edge, VDD), (edge + 5, 0)]
         if cycle.expect is None:
             continue
-        code = int(cycle.group[4:])
-        split, access = splits[code][order[code]], accesses[code][order[code]]
+        code = int(cycle.group.split()[0][4:])
+        split = splits[code][order[code]]
         order[code] += 1
+        if trim.REPEAT not in cycle.group.split():
+            dout.append((edge + accesses[code][timed[code]], VDD if cycle.expect else 0))
+            timed[code] += 1
         sae += [(edge + 1.0, VDD), (edge + 5.5, 0)]
         wordline += [(edge + 0.4, VDD), (edge + 1.3, 0)]
-        dout.append((edge + access, VDD if cycle.expect else 0))
         window = (times >= (edge + 0.5) * NS) & (times < (edge + 5) * NS)
         falling = blb if (cycle.expect == 1) != swap_sides else bl
         falling[window] = VDD - split / 1000
@@ -64,29 +72,52 @@ def steps(times, start, changes):
     return values
 
 
-SPLITS = {0: (60, 80), 1: (130, 110), 2: (200, 190), 3: (300, 280)}
+SPLITS = {0: (60, 70, 80, 75), 1: (130, 120, 110, 115), 2: (200, 195, 190, 185), 3: (300, 290, 280, 285)}
 ACCESS = {0: (1.2, 1.3), 1: (1.5, 1.4), 2: (1.6, 1.6), 3: (1.8, 1.7)}
 
 
-def test_worse_split_and_slower_access_in_either_order():
+def test_least_split_of_four_reads_and_slower_access_in_either_order():
     table, plan = trim_table(SPLITS, ACCESS)
     figures = trim.code_figures(table, plan, VDD)
     assert figures[0] == pytest.approx((60, 1.3, 0), abs=0.02)
     assert figures[1] == pytest.approx((110, 1.5, 0), abs=0.02)
+    assert figures[2][0] == pytest.approx(185, abs=0.02)
 
 
-def test_deeper_dip_in_either_order_while_the_wordline_is_open():
-    dips = {0: (40, 90), 1: (90, 40), 2: (0, 0), 3: (0, 0)}
+def test_deeper_dip_of_four_reads_in_either_order_while_the_wordline_is_open():
+    dips = {0: (40, 90, 10, 20), 1: (90, 40, 5, 5), 2: (0, 0, 0, 70), 3: (0, 0, 0, 0)}
     table, plan = trim_table(SPLITS, ACCESS, dips=dips, late_dip_mv=300)
     figures = trim.code_figures(table, plan, VDD)
     assert figures[0][2] == pytest.approx(90, abs=1)
     assert figures[1][2] == pytest.approx(90, abs=1)
-    assert figures[2][2] == pytest.approx(0, abs=1)
+    assert figures[2][2] == pytest.approx(70, abs=1)
+    assert figures[3][2] == pytest.approx(0, abs=1)
 
 
 def test_a_read_whose_wordline_never_opens_fails():
     table, plan = trim_table(SPLITS, ACCESS)
     table["v(wl0)"] = numpy.zeros_like(table["time"])
+    with pytest.raises(macro_post.MeasureError):
+        trim.code_figures(table, plan, VDD)
+
+
+def test_plan_reads_each_word_after_its_write_and_again_at_the_code_of_the_read():
+    plan, trims = trim.plan()
+    reads = [index for index, cycle in enumerate(plan.cycles) if cycle.expect is not None]
+    assert [plan.cycles[index].expect for index in reads] == [1, 1, 0, 0] * len(trim.CODES)
+    for index in reads:
+        cycle, before = plan.cycles[index], plan.cycles[index - 1]
+        code = int(cycle.group.split()[0][4:])
+        assert trims[index] == trims[index - 1] == code and cycle.addr == 0
+        if trim.REPEAT in cycle.group.split():
+            assert (before.we, before.expect, before.addr) == (0, cycle.expect, 0)
+        else:
+            assert (before.we, before.din, before.addr) == (1, cycle.expect, 0)
+
+
+def test_a_plan_with_a_code_short_of_reads_fails():
+    table, plan = trim_table(SPLITS, ACCESS)
+    plan.cycles[4].group = "code0"
     with pytest.raises(macro_post.MeasureError):
         trim.code_figures(table, plan, VDD)
 
@@ -97,7 +128,7 @@ def test_smallest_code_that_reaches_the_split():
 
 
 def test_no_code_reaching_the_split_reports_the_longest():
-    low = {code: (50, 50) for code in trim.CODES}
+    low = {code: (50, 50, 50, 50) for code in trim.CODES}
     table, plan = trim_table(low, ACCESS)
     assert trim.choose(trim.code_figures(table, plan, VDD)) == 3
 
@@ -118,6 +149,49 @@ def test_a_read_with_no_sense_enable_fails():
 # -----------------------------------------------------------------------------
 # Offset decisions
 # -----------------------------------------------------------------------------
+def test_decision_commands_hold_the_difference_about_the_common_level():
+    high = sa_offset.decision_commands(1.2, 10.0, "done")
+    low = sa_offset.decision_commands(1.2, -10.0, "done")
+    assert high[:2] == ["alter vbl dc = 1.155", "alter vblb dc = 1.145"]
+    assert low[:2] == ["alter vbl dc = 1.145", "alter vblb dc = 1.155"]
+    assert high[-1] == "echo done"
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").symlink_to(Path(__file__).resolve().parent / "cases" / "fake_ngspice.py")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+@pytest.mark.parametrize("offset", [12.3, -31.7])
+def test_session_finds_a_known_offset_of_either_sign(fake_ngspice, monkeypatch, offset):
+    monkeypatch.setenv("FAKE_OFFSET_MV", str(offset))
+    session = sa_offset.Session("header.spice", "column.spice", fake_ngspice, VDD)
+    try:
+        found = search.threshold(session.decide, -sa_offset.RANGE_MV, sa_offset.RANGE_MV)
+    finally:
+        session.close()
+    assert found == pytest.approx(offset, abs=0.5)
+    assert "decision 3 at dv" in (fake_ngspice / "sa_offset.log").read_text()
+
+
+@pytest.mark.parametrize("variable", ["FAKE_FAIL_AT", "FAKE_DIE_AT"])
+def test_session_fails_where_ngspice_fails_or_ends(fake_ngspice, monkeypatch, variable):
+    monkeypatch.setenv(variable, "2")
+    session = sa_offset.Session("header.spice", "column.spice", fake_ngspice, VDD)
+    try:
+        assert session.decide(5.0) is True
+        with pytest.raises(ngspice_run.BenchError):
+            session.decide(-5.0)
+    finally:
+        session.close()
+
+
 def test_decision_reads_both_levels():
     assert sa_offset.parse_decision("dq_level = 1.19\ninput_mv = 10.0\n", VDD, 10.0) is True
     assert sa_offset.parse_decision("dq_level = 0.01\ninput_mv = -10.1\n", VDD, -10.0) is False
@@ -238,3 +312,52 @@ def test_rail_units_of_the_committed_top():
 def test_top_without_a_controller_header_fails():
     with pytest.raises(ngspice_run.BenchError):
         trim.rail_units("xheader_p0 vdd vvp hdr_n sram_header\nxdecap_p0 vvp vss sram_decap\nxdecap_c0 vvc vss sram_decap\n")
+
+
+# -----------------------------------------------------------------------------
+# Wiring of the load columns
+# -----------------------------------------------------------------------------
+EXTRACTED = """* a column, extracted
+.subckt sram_column wl0 pre_n we_p sae bl blb vdd vss
+X0 blb wl0 q vss sg13_lv_nmos w=0.15u l=0.13u
+Cw0 bl blb 4e-16
+Cw1 bl vss 2.0f
+Cw2 vss BL 1e-15
+Cw3 wl0 vss 1.5e-15
+Cw4 sae vdd 0.25p
+Cw5 pre_n we_p 3e-16
+.ends
+Cw9 bl vss 1e-12
+"""
+
+
+def test_column_wiring_sums_the_capacitors_at_each_node():
+    wiring = trim.column_wiring(EXTRACTED)
+    expected = {"bl": 3.4e-15, "blb": 0.4e-15, "wl": 1.5e-15, "pre_n": 0.3e-15, "we_p": 0.3e-15, "sae": 250e-15}
+    assert wiring == pytest.approx(expected, rel=1e-9, abs=1e-21)
+
+
+def test_column_without_capacitors_has_no_wiring_and_its_deck_adds_none(tmp_path):
+    schematic = ".subckt sram_column wl0 bl blb vss\nxcell0 bl blb wl0 vss sram_bitcell\n.ends\n"
+    assert set(trim.column_wiring(schematic).values()) == {0.0}
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(schematic)
+    read_plan, trims = trim.plan()
+    text = trim.deck(read_plan, trims, tmp_path / "header.spice", netlist)
+    assert "xload_wire" not in text
+
+
+def test_deck_gives_each_load_column_the_measured_columns_wiring(tmp_path):
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(EXTRACTED.replace("X0 blb wl0 q", "X0 blb wl0 xcell0_q"))
+    read_plan, trims = trim.plan()
+    text = trim.deck(read_plan, trims, tmp_path / "header.spice", netlist)
+    assert "xload_wire1a lbl1 0 cparasitic c=3.4e-15" in text and "xload_wire15b lblb15 0 cparasitic c=4e-16" in text
+    assert "xload_wire7s sae 0 cparasitic c=2.5e-13" in text and text.count("xload_wire") == 15 * 6
+
+
+@pytest.mark.parametrize("text", ["* no column here\n", ".subckt sram_column bl vss\nCw0 bl vss 2.0x\n.ends\n",
+                                  ".subckt sram_column bl vss\nCw0 bl\n.ends\n"])
+def test_garbled_column_wiring_fails(text):
+    with pytest.raises(ngspice_run.BenchError):
+        trim.column_wiring(text)

@@ -133,11 +133,11 @@ phase of the clock.
 Release (the last of the controller reset, the data-register reset, the
 output hold and the wordline clamps) must come at most 6.25 ns after wake,
 0.5 ns ahead of t_wake, so that ready is high before the first edge that
-t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a crossing of the ranges
-outside CI, a short deck of one power-down on the schematic column, run with
-ngspice by hand (`doc/crossings.rst`), released at
-6.98 ns, too late for an edge 6.75 ns after wake; with the edge 7 ns
-after wake the write there read back correctly. The data registers leave reset before the access
+t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a
+crossing of the ranges outside CI, `macro_rw` on the extracted column released
+at 7.03 ns, too late for the edge 6.75 ns after wake: the write there was
+ignored whole and wake took 20.10 ns (`doc/crossings.rst`, open in
+`signoff/pending`). The data registers leave reset before the access
 flip-flop does, so no edge can start an access while the address or data is
 still held in reset. The edge that first sets the access flip-flop starts its
 access about 0.17 ns late and is otherwise whole.
@@ -146,37 +146,40 @@ access about 0.17 ns late and is otherwise whole.
 
 The sense-enable delay is set by the static pins trim1 and trim0 (code 0 to
 3), which select the tap after 0, 2, 4 or 6 inverter stages. At each corner
-the trim bench reads a 1 and a 0 from the far row at every code and picks the
-smallest code whose worse split reaches 100 mV; split and access time are
-taken at that code, and the offset is measured without trim. The table below
+the trim bench writes and reads a 1 and a 0 in the far row at every code,
+each word read twice, and picks the smallest code whose least split of the
+four reads reaches 100 mV; the access time is that of the slower of the two
+reads that move dout. The offset is measured without trim. The table below
 gives the code that the search picked at each corner and temperature, and the
 split and access time at that code. The figures come from
-`signoff sim signoff/sram16x16.toml trim` on the extracted column, with the
-netlists of commit 7dbb618, whose CI run picked the same codes (the trim deck at `reltol = 1e-5`,
-`doc/solver.rst`; its 15 load columns carry the drawn column's wiring).
-`benches/trim_codes.csv` holds
-the same codes for the benches, and the rows trim_table and trim_table_ends
-fail where the search picks another.
+`signoff sim signoff/sram16x16.toml trim` on the extracted column with the
+netlists and benches of the commit that holds this table (trim deck with the trapezoidal rule at
+`reltol = 1e-5`, `doc/solver.rst`; its 15 load columns carry the wiring that
+the column's netlist holds). `benches/trim_codes.csv` holds the same codes for
+the benches, and the rows trim_table and trim_table_ends fail where the
+search picks another.
 
 | Corner | Temperature | Code | Split at code 1 | Split at code 2 | Split at code 3 | Split at the code | Access |
 |---|---|---|---|---|---|---|---|
-| tt | 25 C | 3 | 19.9 mV | 80.3 mV | 138.9 mV | 138.9 mV | 1.976 ns |
-| tt | -40 C | 3 | 19.6 mV | 83.4 mV | 145.1 mV | 145.1 mV | 1.906 ns |
-| tt | 85 C | 3 | 21.9 mV | 80.9 mV | 137.7 mV | 137.7 mV | 2.044 ns |
-| ss_cold | -40 C | 3 | 7.3 mV | 56.1 mV | 109.7 mV | 109.7 mV | 3.103 ns |
-| ss_cold | 85 C | 3 | 10.5 mV | 57.1 mV | 106.8 mV | 106.8 mV | 3.194 ns |
-| ff_hot | 85 C | 2 | 32.5 mV | 100.5 mV | 163.2 mV | 100.5 mV | 1.404 ns |
-| ff_hot | -40 C | 2 | 29.7 mV | 102.9 mV | 170.4 mV | 102.9 mV | 1.261 ns |
-| sf_cold | -40 C | 3 | 11.8 mV | 66.0 mV | 122.0 mV | 122.0 mV | 2.438 ns |
-| sf_cold | 85 C | 3 | 13.4 mV | 62.8 mV | 113.8 mV | 113.8 mV | 2.502 ns |
-| fs_hot | 85 C | 3 | 23.5 mV | 83.3 mV | 139.2 mV | 139.2 mV | 2.559 ns |
-| fs_hot | -40 C | 3 | 21.2 mV | 86.1 mV | 148.4 mV | 148.4 mV | 2.479 ns |
+| tt | 25 C | 3 | 19.5 mV | 79.9 mV | 138.5 mV | 138.5 mV | 1.976 ns |
+| tt | -40 C | 3 | 19.6 mV | 82.7 mV | 144.8 mV | 144.8 mV | 1.905 ns |
+| tt | 85 C | 3 | 21.1 mV | 79.5 mV | 136.3 mV | 136.3 mV | 2.043 ns |
+| ss_cold | -40 C | 3 | 7.5 mV | 55.7 mV | 109.3 mV | 109.3 mV | 3.101 ns |
+| ss_cold | 85 C | 3 | 10.2 mV | 56.9 mV | 106.1 mV | 106.1 mV | 3.193 ns |
+| ff_hot | 85 C | 3 | 30.6 mV | 97.4 mV | 159.8 mV | 159.8 mV | 1.430 ns |
+| ff_hot | -40 C | 2 | 29.2 mV | 102.3 mV | 169.7 mV | 102.3 mV | 1.261 ns |
+| sf_cold | -40 C | 3 | 11.7 mV | 65.6 mV | 121.3 mV | 121.3 mV | 2.436 ns |
+| sf_cold | 85 C | 3 | 12.8 mV | 61.6 mV | 112.8 mV | 112.8 mV | 2.500 ns |
+| fs_hot | 85 C | 3 | 22.8 mV | 81.9 mV | 138.1 mV | 138.1 mV | 2.558 ns |
+| fs_hot | -40 C | 3 | 20.8 mV | 85.7 mV | 147.9 mV | 147.9 mV | 2.478 ns |
 
 One tap step is an inverter pair, about 60 ps at tt. On the drawn bitline
 (about 23 fF of wiring a side, `doc/failures.rst` 5.11) a step is 50 mV to
-70 mV of split. Code 2 clears 100 mV by only 0.5 mV at ff_hot, 85 C, and code 3
-by 6.8 mV at ss_cold, 85 C. Code 0 gives a split of -5 mV to 0 mV: the sense
-amplifier fires before the cell has moved the bitline.
+70 mV of split. Code 2 clears 100 mV by 2.3 mV at ff_hot, -40 C, and code 3
+by 6.1 mV at ss_cold, 85 C. At ff_hot, 85 C code 2 gives 97.4 mV on the
+second read of a word and the search takes code 3 (`doc/failures.rst` 5.13).
+Code 0 gives a split of -4.9 mV to -0.5 mV: the sense amplifier fires before the
+cell has moved the bitline.
 
 ## 5. Getting started
 
