@@ -11,7 +11,7 @@ Crossings
 The corners of the sign-off hold slow devices cold and fast devices hot at
 high supply. The crossings below were run once outside CI with
 ``signoff sim signoff/sram16x16.toml BENCH --corner C --at X --samples 0``,
-as ``make crossings`` runs them, on the netlists and benches of the commit that added these rows
+as ``make crossings`` runs them, on the netlists and benches of commit 080f711
 (extracted column, the trim deck that reads each word twice). The offset
 figure is the nominal one (no mismatch). Where a trim run names a
 temperature that the crossing does not, signoff added it from the rows'

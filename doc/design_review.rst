@@ -173,7 +173,7 @@ A review of the first cut's netlists, benches and waveforms found the cases
 below. C1, C3 and C4 changed the architecture, so the changed plan was read
 once more (section 4) before it was built. Figures are from the runs named
 in the last column: the schematic up to C6, and since C7 the macro's benches
-on the extracted column (CI run of 7dbb618).
+on the extracted column (CI runs of 7dbb618 and 080f711, as named).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,8 @@ on the extracted column (CI run of 7dbb618).
        bitline_dip (open, 252.6 mV at fs_hot, 85 C, extracted column);
        ``macro_rw`` at every corner, rows vvp_droop and vvc_droop, met with 20
        and 8 decoupling units and 7 and 3 header units
-       (``doc/failures.rst`` 3.7): 95.30% and 96.02% at worst
+       (``doc/failures.rst`` 3.7): 95.39% and 96.02% at worst at ff_hot, CI
+       run of 080f711
    * - C2
      - medium
      - The sense amplifier was sized far past its offset: 8 um input and
@@ -241,10 +242,11 @@ on the extracted column (CI run of 7dbb618).
        (``doc/failures.rst`` 5.6).
      - ``macro_rw``: one wake t_wake ahead of an edge that writes word 3,
        one 0.1 ns less ahead, whose first access (a read) comes one period
-       later; rows wake (19.87 ns at ss_cold) and retention at every
-       corner, and row release (6.14 ns at ss_cold, at most 6.25 ns);
-       a short deck at ss, 85 C, a crossing, released at 6.98 ns
-       (``doc/crossings.rst``); ``tests/test_sequence.py``
+       later; rows wake (19.86 ns at ss_cold) and retention at every
+       corner, and row release (6.16 ns at ss_cold, at most 6.25 ns), CI
+       run of 080f711; at ss, 85 C, a crossing, ``macro_rw`` released at
+       7.03 ns and ignored the write at t_wake (``doc/crossings.rst``,
+       open); ``tests/test_sequence.py``
    * - C5
      - medium
      - CI took 84 minutes on 8 cores and could not land on 2 cores.
@@ -255,8 +257,10 @@ on the extracted column (CI run of 7dbb618).
        to 70 accesses (a March element in place of the words of their own),
        the trim deck lost its idle edges, the offset decisions of a sample run
        in one ngspice session, and the leakage deck steps 5 ns (2.3, 2.4).
-       All benches simulate the extracted column. The whole run still takes
-       more than the 200 CPU minutes of the target, and this stays open.
+       All benches simulate the extracted column. The CI run of 080f711
+       took 358 CPU minutes and 48 minutes on 8 cores (434 and 58 in the
+       CI run of 7dbb618), still more than the 200 CPU minutes and 40
+       minutes of the target, and this stays open.
      - CPU minutes of each bench in the README
    * - C6
      - low
@@ -332,8 +336,9 @@ loads. The findings and what was done with each are below.
      - Nothing held release within the 6.5 ns that the 7 ns rule needs.
      - The release row (latest of the four release signals) is judged at
        every corner, now against 6.25 ns with t_wake 6.75 ns. It is met
-       (6.14 ns at ss_cold) since the repair of
-       ``doc/failures.rst`` 5.6.
+       (6.16 ns at ss_cold in the CI run of 080f711) since the repair of
+       ``doc/failures.rst`` 5.6; at ss, 85 C, a crossing, it is 7.03 ns
+       (``doc/crossings.rst``, open).
      - ``macro_rw``, row release
    * - V5
      - medium

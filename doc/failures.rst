@@ -422,7 +422,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    than the read after a write (``doc/solver.rst`` 2.4).
 
    Fix: the trim deck reads each word twice at every code and judges the
-   least split of the four reads, so the search now picks code 3 at ff_hot,
-   and ``benches/trim_codes.csv`` and the whole-macro benches at ff_hot
-   follow it.
+   least split of the four reads, so the search now picks code 3 at ff_hot
+   and 85 C (159.8 mV) and keeps code 2 at -40 C (102.3 mV), in the CI run of
+   080f711; ``benches/trim_codes.csv`` and the whole-macro benches at ff_hot
+   follow it (``macro_rw`` at ff_hot, code 3: 0 errors, vvp 95.4%).
 

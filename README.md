@@ -40,7 +40,7 @@ the row enable and fires through a chain of inverter pairs with taps after 0,
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit 7dbb618 on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
+commit 080f711 on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
 `.ci/run`). Every bench simulates the drawn and extracted bit column
 (section 2.1) in the schematic of the rest of the macro, where the kit's
 cparasitic stand in as estimated wire loads; bitcell_snm simulates the
@@ -51,17 +51,17 @@ bitcell's schematic. Rows still open stand in `signoff/pending`.
 | rw_typical, checkerboard and inverse at 100 MHz (bit errors) | at most 0 | 0 | tt | met |
 | rw, the same at every corner (bit errors) | at most 0 | 0 | all five corners | met |
 | retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | all five corners | met |
-| wake, wake to first valid read data | at most 20 ns | 19.87 ns | ss_cold | met |
+| wake, wake to first valid read data | at most 20 ns | 19.86 ns | ss_cold | met |
 | pd_leakage, whole macro in power-down | at most 500 nA | 462.8 nA | ff_hot | met |
 | pd_leakage_stretch | at most 300 nA | 462.8 nA | ff_hot | missed (stretch goal) |
 | active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.259 mW | tt | met |
 | read_snm, bitcell read SNM (schematic) | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
 | read_snm_mismatch, least of 100 samples (schematic) | at least 80 mV | 165.4 mV | tt | met |
-| split, bitline split at sense enable after trim | at least 100 mV | 106.8 mV | ss_cold, 85 C | met |
-| trim, split after the trim search | at least 100 mV | 100.5 mV | ff_hot | met |
-| read_access, clock to valid dout after trim | at most 5 ns | 3.194 ns | ss_cold, 85 C | met |
-| read_access_stretch | at most 3.5 ns | 3.194 ns | ss_cold, 85 C | met (stretch goal) |
-| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.0 mV | tt | met |
+| split, bitline split at sense enable after trim | at least 100 mV | 106.1 mV | ss_cold, 85 C | met |
+| trim, split after the trim search | at least 100 mV | 109.3 mV | ss_cold | met |
+| read_access, clock to valid dout after trim | at most 5 ns | 3.193 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.5 ns | 3.193 ns | ss_cold, 85 C | met (stretch goal) |
+| sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 27.9 mV | tt | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
 
 The rows of the project's own configuration hold the margins of the design
@@ -70,12 +70,12 @@ reviews (`doc/design_review.rst`).
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | row_enable_margin (DR2) | at least 100 ps | 418.8 ps | ff_hot | met |
-| precharge_after_wordline (DR4, C6, C7) | at least 20 ps | 91.8 ps | sf_cold | met |
+| precharge_after_wordline (DR4, C6, C7) | at least 20 ps | 91.9 ps | sf_cold | met |
 | rail_discharged (DR6) | at most 60 mV | 8.4 mV | ff_hot | met |
-| release (DR7, DR13, C4, V4) | at most 6.25 ns | 6.14 ns | ss_cold | met |
-| ready_held (DR8) | at most 100 mV | 0.06 mV | ss_cold | met |
-| dout_held | at most 100 mV | 0.45 mV | ff_hot | met |
-| vvp_droop (DR11, C1) | at least 95% | 95.3% | ff_hot | met |
+| release (DR7, DR13, C4, V4) | at most 6.25 ns | 6.16 ns | ss_cold | met |
+| ready_held (DR8) | at most 100 mV | 0.07 mV | ss_cold | met |
+| dout_held | at most 100 mV | 0.53 mV | fs_hot | met |
+| vvp_droop (DR11, C1) | at least 95% | 95.4% | ff_hot | met |
 | vvc_droop (DR11) | at least 95% | 96.0% | ff_hot | met |
 | bitline_dip (C1) | at most 100 mV | 252.6 mV | fs_hot, 85 C | missed, open |
 | trim_table, trim_table_ends (C3) | pick equals the table | 0 mismatches | every corner and temperature end | met |
@@ -85,7 +85,7 @@ reviews (`doc/design_review.rst`).
 
 The bit column is drawn by `layout/sram_column.tcl` and signed off on its own
 in `signoff/sram_column.toml` (kind analog). The table below gives its
-figures from the same CI run (7dbb618); everything here is from the drawn
+figures from the same CI run (080f711); everything here is from the drawn
 layout, and sa_offset is simulated on the extracted column.
 
 | Check or row | Figure | Status |
@@ -94,7 +94,7 @@ layout, and sa_offset is simulated on the extracted column.
 | LVS | 146 devices and 27 ports match | met |
 | Area (`sram_column.area_um2`) | 466.4 um2, 3.90 um by 119.6 um | |
 | Extracted wiring capacitance | 176.0 fF | |
-| sa_offset, mean and 3 sigma of 50 samples, extracted | -27.4 mV to 28.0 mV | met |
+| sa_offset, mean and 3 sigma of 50 samples, extracted | -27.4 mV to 27.9 mV | met |
 | LU.b and wide-metal spacing (`make layout-rules`) | 0 violations | met |
 | Planted layout fault (via on bl left out) | caught by LVS | met |
 
@@ -153,7 +153,7 @@ reads that move dout. The offset is measured without trim. The table below
 gives the code that the search picked at each corner and temperature, and the
 split and access time at that code. The figures come from
 `signoff sim signoff/sram16x16.toml trim` on the extracted column with the
-netlists and benches of the commit that holds this table (trim deck with the trapezoidal rule at
+netlists and benches of commit 080f711, whose CI run gave the same figures (trim deck with the trapezoidal rule at
 `reltol = 1e-5`, `doc/solver.rst`; its 15 load columns carry the wiring that
 the column's netlist holds). `benches/trim_codes.csv` holds the same codes for
 the benches, and the rows trim_table and trim_table_ends fail where the
@@ -234,28 +234,32 @@ CI, with its results in `build/crossings/`:
 
 ## 7. Run records
 
-The records below come from the CI run of commit 7dbb618 on 2026-12-26
-(`.ci/run` on a clean clone with an empty HOME), on a machine with 8 cores,
-and the device count from `make count` on the same netlists. Each ngspice run
-is one thread that keeps a core busy, so the CPU minutes of a bench are read
-as the sum of its runs' times from deck to last output file.
+The records below come from the CI run of commit 080f711 on 2026-12-26
+(`.ci/run` on a clean clone with an empty HOME and `../shared` beside it), on
+a machine with 8 cores, and the device count from `make count` on the same
+netlists. Each ngspice run is one thread that keeps a core busy, so the CPU
+minutes of a bench are read as the sum of its runs' times from deck to last
+output file; they add up to the user CPU time of the whole run within a
+minute.
 
 | Record | Value |
 |---|---|
 | Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
 | Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot | 50.2, 50.6, 48.1, 50.2, 47.6 CPU minutes |
-| trim, 15 runs | 146.6 CPU minutes |
-| sa_offset on the extracted column, 50 samples, in each configuration | 13.2 and 14.3 CPU minutes |
-| macro_power at tt | 8.4 CPU minutes |
-| macro_leakage at ff_hot | 5.1 CPU minutes |
-| bitcell_snm, 110 runs | about 0.6 CPU minutes (whole-second file times) |
-| Whole CI run, user CPU time | 434 CPU minutes |
-| Whole CI run, wall time | 58 minutes |
+| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot (70 accesses) | 35.4, 36.1, 34.3, 35.5, 33.3 CPU minutes |
+| trim, 15 runs of 27 cycles | 154.2 CPU minutes |
+| sa_offset on the extracted column, 50 samples, in sram16x16 and in sram_column | 8.7 and 10.3 CPU minutes |
+| macro_power at tt | 7.7 CPU minutes |
+| macro_leakage at ff_hot | 1.9 CPU minutes |
+| bitcell_snm, 110 runs | about 0.8 CPU minutes (whole-second file times) |
+| Whole CI run, user CPU time | 358 CPU minutes (434 in the CI run of 7dbb618) |
+| Whole CI run, wall time | 48 minutes (58 before) |
 | Last lines | SIGNOFF OPEN sram16x16 (every failure on `signoff/pending`), SIGNOFF PASS sram_column |
 
-The whole run takes more than twice the 200 CPU minutes that would let it
-land within 120 minutes on a machine with 2 cores, and twice the 30-minute
-aim on 8 cores. The five macro_rw runs go in parallel and set the wall time;
-the trim deck runs at the tighter tolerance that its split needs
-(`doc/solver.rst`). This stays open (`signoff/pending`, ci_cpu_time).
+The whole run still takes 1.8 times the 200 CPU minutes that would let it
+land within 120 minutes on a machine with 2 cores, and more than the
+40-minute aim on 8 cores. The five macro_rw runs and the 15 trim runs take
+nine tenths of it; both run at the tolerance that their figures need
+(`doc/solver.rst`), and the trim deck reads each word twice for the least
+split (`doc/failures.rst` 5.13). This stays open (`signoff/pending`,
+ci_cpu_time).
