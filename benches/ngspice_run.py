@@ -12,6 +12,11 @@ KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 PROJECT_NETLISTS = ["spice/sram_rows.spice", "build/netlist/*.spice", "build/ctrl/sram_ctrl.spice"]
 
 
+# Lines of ngspice's output that void a run
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
+                    r"could not find|undefined parameter|no such vector|measure.*failed", re.I | re.M)
+
+
 class BenchError(Exception):
     pass
 
@@ -97,9 +102,7 @@ def run(deck_text, folder, name, minutes=30):
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran past {minutes} minutes on {deck}") from None
     log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
-                        r"could not find|undefined parameter", line, re.I)]
+    bad = [line for line in (done.stdout + done.stderr).splitlines() if FAILED.search(line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
     return log

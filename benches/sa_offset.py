@@ -30,8 +30,6 @@ import search  # noqa: E402
 RANGE_MV = 80.0
 COMMON_BELOW_VDD = 0.05
 DECISION_MINUTES = 5
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|could not find|"
-                    r"undefined parameter|no such vector|measure.*failed", re.I | re.M)
 
 
 def deck(header, netlist):
@@ -133,7 +131,7 @@ class Session:
         self.process.stdin.flush()
         text = self.output_until(marker)
         self.log.write(f"* decision {self.count} at dv = {dv_mv:.4f} mV\n{text}\n")
-        if bad := FAILED.search(text):
+        if bad := ngspice_run.FAILED.search(text):
             raise ngspice_run.BenchError(f"ngspice failed in decision {self.count}: {bad.group(0).strip()}")
         return parse_decision(text, self.vdd, dv_mv)
 

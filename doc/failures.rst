@@ -427,3 +427,29 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    080f711; ``benches/trim_codes.csv`` and the whole-macro benches at ff_hot
    follow it (``macro_rw`` at ff_hot, code 3: 0 errors, vvp 95.4%).
 
+5.14 Trim code of the table short at fast devices, 1.08 V, -40 C
+   At the crossing of fast devices, 1.08 V and -40 C (``signoff sim ... trim
+   --corner ff_hot --at vdd=1.08``, extracted column, netlists of 080f711)
+   the search picks code 3 (153.4 mV), while the table gives code 2 for
+   ff_hot at -40 C, which there gives 90.5 mV. The table is keyed by corner
+   and temperature, and the corner ff_hot holds 1.32 V only, so a fast chip
+   at low supply falls between its entries.
+
+   Fix: none yet. A code per process that holds over the whole temperature
+   and supply range (code 3 for fast devices) would close it, with rows that
+   judge that the table's code reaches 100 mV; it is listed in
+   ``signoff/pending`` (crossings).
+
+5.15 Release past t_wake at slow devices, 85 C
+   ``macro_rw`` at slow devices, 1.08 V, 85 C (a crossing, extracted column,
+   netlists of 080f711) released 7.03 ns after wake, past the 6.75 ns of
+   t_wake, so the write at the first edge that the rule allows was ignored
+   whole (word 3 read back its old value, 16 bit errors) and wake took
+   20.10 ns. The release of 5.6 was sped up for the corners; at 85 C the
+   headers drive the rails up more slowly and rst_core_n rises 0.44 ns after
+   rst_data_n.
+
+   Fix: none yet. The ramp speed trades against power-down leakage
+   (462.8 nA of 500) and rail droop (95.4% against 95%); it is listed in
+   ``signoff/pending`` (crossings) and ``doc/crossings.rst``.
+

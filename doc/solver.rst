@@ -242,8 +242,8 @@ bitline sources with ``alter`` and runs its transient. The search range is
 twelve); the 50 samples of the CI run of 7dbb618 gave a mean of 0.3 mV and a
 sigma of 9.2 mV, so the ends lie more than 8 sigma out, and a sample beyond
 them stops the bench with an error rather than reading a wrong offset.
-Twelve decisions of one sample took 10.7 CPU seconds in one session against
-15.6 as twelve runs. Samples 1, 2 and 3 of the extracted column at tt gave
+Twelve decisions of one sample (extracted column, tt, run with ngspice by
+hand) took 10.7 CPU seconds in one session against 15.6 as twelve runs. Samples 1, 2 and 3 of the extracted column at tt gave
 2.031 mV, 0.469 mV and 1.406 mV (``signoff sim signoff/sram_column.toml
 sa_offset --corner tt --samples 3``), against 1.904 mV, 0.440 mV and
 1.611 mV before, each within the 0.5 mV resolution of the search.
@@ -253,7 +253,8 @@ sa_offset --corner tt --samples 3``), against 1.904 mV, 0.440 mV and
 
 The CPU time of a deck goes with its active cycles: about 180 accepted
 timepoints a 10 ns access on the whole macro, against about 1,200 for a whole
-microsecond of power-down. Three benches were cut where a cycle judged
+microsecond of power-down (``macro_rw`` at ss_cold on the extracted column,
+run with ngspice by hand, netlists of d76ce2b). Three benches were cut where a cycle judged
 nothing that another cycle of the same deck does not judge.
 
 ``macro_rw`` held 103 accesses. The checkerboard was written over the
@@ -273,8 +274,8 @@ and vvp 96.8%.
 
 ``trim`` had an idle edge before each code to take the new trim. The code
 is now set up with the write ahead of its first read (the trim pins feed the
-sense-enable multiplexer only). In decks run by hand at tt and 85 C (gear,
-``reltol = 1e-5``), reads that followed a read of the same word in the same
+sense-enable multiplexer only). In decks run by hand at tt and 85 C
+(extracted column, gear, ``reltol = 1e-5``, netlists of d76ce2b), reads that followed a read of the same word in the same
 row gave 2 mV to 3.6 mV less split at codes 2 and 3 than reads that followed
 a write, and reads that followed a read of the other far row (row 1) 1.7 mV
 to 3.6 mV more; the wordline reached 90% about 1 ps later in the first and
@@ -288,6 +289,7 @@ searched for beyond these three.
 
 ``macro_leakage`` runs with a largest step of 5 ns instead of 1 ns, as
 nothing switches after the entry: 117 CPU seconds against 293 at ff_hot,
-with the leakage the same to 0.1 pA (462.83 nA). The same step in
+with the leakage the same to 0.1 pA (462.83 nA; extracted column, run with
+ngspice by hand, netlists of d76ce2b). The same step in
 ``macro_rw`` stopped at ss_cold with 'timestep too small' on vdd at the
 entry of the second power-down, so ``macro_rw`` keeps 1 ns.
