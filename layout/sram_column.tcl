@@ -705,17 +705,29 @@ set array_top [expr {($word_lines + 2) * $cell_height}]
 well_tap [expr {$array_top + 0.24}]
 set vvp_far [expr {$array_top + 0.39}]
 
-# precharge and equaliser on one pre_n spine
+# precharge and equaliser, every finger running out to a pre_n spine
+# beside each bitline
 set top [strip p 0 0.6 [expr {$array_top + 0.80}] {{c -1.25} {g 0.13 -0.76} {c 0} {g 0.13 -0.76} {c 1.25}}]
-set pre_first [lindex $strip_rows 1]
+set pre_rows $strip_rows
 set vvp_end [lindex $strip_rows 2]
 set top [strip p 0 0.3 [expr {$top + 0.21}] {{c -1.25} {g 0.13 -0.76} {c 1.25}}]
-set pre_y [lindex $strip_rows 2]
-spine -0.76 $pre_first $pre_y
-gate_via -0.76 $pre_y
-rect poly -0.91 [lindex $strip_rows 1] -0.61 $pre_y
-rect m2 -0.86 [expr {$pre_y - 0.36}] -0.66 [expr {$pre_y + 0.36}]
-text pre_n m2 -0.76 $pre_y
+set equalise_y [lindex $strip_rows 1]
+foreach y [list [lindex $pre_rows 1] [lindex $pre_rows 3] $equalise_y] {
+    rect poly 0 [expr {$y - 0.065}] 0.86 [expr {$y + 0.065}]
+}
+
+# The bl side takes its gate via above the equaliser, the blb side between
+# the precharge fingers, so that each pad faces one contact row of its own
+# bitline and pre_n couples to bl and blb alike.
+foreach {x pad low high} [list \
+        -0.76 [lindex $strip_rows 2] $equalise_y    [lindex $strip_rows 2] \
+         0.76 [lindex $pre_rows 2]   [lindex $pre_rows 1] [lindex $pre_rows 3]] {
+    spine $x [lindex $pre_rows 1] [expr {max($pad, $equalise_y)}]
+    gate_via $x $pad
+    rect poly [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    rect m2 [expr {$x - 0.10}] [expr {$pad - 0.36}] [expr {$x + 0.10}] [expr {$pad + 0.36}]
+}
+text pre_n m2 -0.76 [lindex $strip_rows 2]
 
 # data inverter
 set top [strip p 0 0.6 [expr {$top + 0.21}] {{c 0} {g 0.13 0.71} {c -0.62}}]
