@@ -705,20 +705,22 @@ set array_top [expr {($word_lines + 2) * $cell_height}]
 well_tap [expr {$array_top + 0.24}]
 set vvp_far [expr {$array_top + 0.39}]
 
-# precharge and equaliser, every finger running out to a pre_n spine
-# beside each bitline
+# precharge and equaliser between two pre_n spines
 set top [strip p 0 0.6 [expr {$array_top + 0.80}] {{c -1.25} {g 0.13 -0.76} {c 0} {g 0.13 -0.76} {c 1.25}}]
 set pre_rows $strip_rows
 set vvp_end [lindex $strip_rows 2]
 set top [strip p 0 0.3 [expr {$top + 0.21}] {{c -1.25} {g 0.13 -0.76} {c 1.25}}]
 set equalise_y [lindex $strip_rows 1]
+
+# fingers out to the blb side spine
 foreach y [list [lindex $pre_rows 1] [lindex $pre_rows 3] $equalise_y] {
     rect poly 0 [expr {$y - 0.065}] 0.86 [expr {$y + 0.065}]
 }
 
-# The bl side takes its gate via above the equaliser, the blb side between
-# the precharge fingers, so that each pad faces one contact row of its own
-# bitline and pre_n couples to bl and blb alike.
+# The bl side takes its gate via above the equaliser and the blb side
+# between the precharge fingers, so that each pad faces one contact row of
+# its own bitline. A pad beside the equaliser on the blb side would face two
+# blb rows and couple pre_n 15% more to blb than to bl.
 foreach {x pad low high} [list \
         -0.76 [lindex $strip_rows 2] $equalise_y    [lindex $strip_rows 2] \
          0.76 [lindex $pre_rows 2]   [lindex $pre_rows 1] [lindex $pre_rows 3]] {
