@@ -46,8 +46,13 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 count: netlists ctrl
 	python3 tools/device_count.py sram16x16 spice/*.spice build/netlist/*.spice build/ctrl/sram_ctrl.spice $(KIT_CELLS)
 
+# The trim search at the typical corner. signoff sim exits 1 where a row is
+# missed, which is for make check to judge, so only a run that left no
+# figures fails here.
 read-path: all
-	signoff sim signoff/sram16x16.toml trim --corner tt
+	@mkdir -p build/read_path
+	-signoff sim signoff/sram16x16.toml trim --corner tt --out build/read_path > build/read_path/sim.log 2>&1
+	python3 tools/read_path.py build/read_path/sim.log
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # The passive corners are left out, because signoff sim sets temperature and

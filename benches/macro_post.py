@@ -168,6 +168,39 @@ def row_margin_ps(table, plan, vdd):
     return worst
 
 
+def reset_row_margin_ps(table, plan, vdd):
+    """After a reset in an access, the first predecoded line to move, less the last wordline above 10% of vdd.
+
+    The data reset clears the address register about 1 ns after rst_n
+    falls, and the predecoded lines then select row 0. A wordline still open
+    then, or one that opens after it, writes or disturbs row 0. The window
+    runs from the access's edge to 2 ns after the predecoded lines move, so a
+    row that opens then and stays open gives a margin of -2 ns at most.
+    """
+    worst = None
+    times = table["time"]
+    for fall, _ in plan.resets:
+        start, reset = (fall - 1.0) * NS, fall * NS
+        moves = [time for node in PREDECODED for rising in (True, False)
+                 for time in crossings(table, node, vdd / 2, rising, reset, reset + 5 * NS)]
+        if not moves:
+            raise MeasureError(f"no predecoded line moved after the reset at {fall:.1f} ns")
+        change = min(moves)
+        window = (times >= start) & (times <= change + 2 * NS)
+        open_rows = numpy.zeros(times.shape, dtype=bool)
+        for node in WORDLINES:
+            open_rows |= column(table, node) > 0.1 * vdd
+        last = numpy.nonzero(window & open_rows)[0]
+        if not last.size:
+            raise MeasureError(f"no wordline opened in the access reset at {fall:.1f} ns")
+        closed = times[min(last[-1] + 1, times.size - 1)]
+        margin = (change - closed) / NS * 1000
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise MeasureError(f"the plan {plan.name} has no reset")
+    return worst
+
+
 def wordline_to_precharge_ps(table, plan, vdd):
     """Last wordline below 10% of vdd to precharge turning on (pre_n a PMOS threshold below vdd).
 
@@ -268,6 +301,7 @@ def figures(bench, table, vdd):
             "release_ns": release_ns(table, plan, vdd),
             "row_margin_ps": row_margin_ps(table, plan, vdd),
             "wl_to_pre_ps": wordline_to_precharge_ps(table, plan, vdd),
+            "reset_row_margin_ps": reset_row_margin_ps(table, plan, vdd),
             "rail_pd_mv": rail_at_wake_mv(table, plan),
             "ready_pd_mv": held_in_power_down_mv(table, plan, ["ready"]),
             "dout_pd_mv": held_in_power_down_mv(table, plan, [f"dout{bit}" for bit in range(BITS)]),

@@ -43,7 +43,8 @@ def main(argv):
         code = trim_table.corner_code()
         plan = sequence.PLANS[bench]()
         joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
-        deck = stimulus.deck(plan, code, includes(header, netlist), OPTIONS[bench], joiner)
+        column = ngspice_run.scaled_netlist(netlist, folder)
+        deck = stimulus.deck(plan, code, includes(header, column), OPTIONS[bench], joiner)
         ngspice_run.run(deck, folder, bench, minutes=MINUTES[bench])
         results = macro_post.figures(bench, macro_post.read_table(Path(folder) / f"{bench}.dat"), vdd)
     except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:

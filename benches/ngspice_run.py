@@ -88,6 +88,41 @@ def cell_joiner(netlist_text):
     raise BenchError("the column netlist has neither a cell instance xcell0 nor a node xcell0_q")
 
 
+# A capacitor line of an extracted netlist: name, two nodes and a plain value
+CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)\s*$", re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def capacitor(line):
+    """((node, node), farads) of one capacitor line, nodes in lower case."""
+    match = CAPACITOR.match(line.strip())
+    if not match:
+        raise BenchError(f"unreadable capacitor line {line.strip()!r}")
+    return (match[2].lower(), match[3].lower()), float(match[4]) * SCALE[match[5].lower()]
+
+
+def scaled_netlist(netlist, folder):
+    """A copy of the column netlist in folder whose capacitors follow the kit's capacitor corner.
+
+    signoff extracts the drawn column once, at no corner, while the kit's
+    cparasitic wire loads scale with cap_cpara (1.1 at wcs, 0.9 at bcs).
+    Each extracted capacitor is multiplied by the same parameter, so the
+    drawn and the estimated wiring move together.
+    """
+    if not Path(netlist).is_file():
+        raise BenchError(f"no column netlist {netlist}")
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.strip()[:1].lower() != "c":
+            lines.append(line)
+            continue
+        (first, second), value = capacitor(line)
+        lines.append(f"{line.split()[0]} {first} {second} {{{value:.6g}*cap_cpara}}")
+    copy = Path(folder) / "column_scaled.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 def run(deck_text, folder, name, minutes=30):
     """Run one deck in batch mode on one thread; any ngspice error stops the bench."""
     folder = Path(folder)

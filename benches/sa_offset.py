@@ -153,7 +153,7 @@ def main():
         netlist = ngspice_run.environment_path("SIGNOFF_NETLIST")
         folder = ngspice_run.environment_path("SIGNOFF_DIR")
         vdd = float(os.environ["SIGNOFF_VDD"])
-        session = Session(header, netlist, folder, vdd)
+        session = Session(header, ngspice_run.scaled_netlist(netlist, folder), folder, vdd)
         try:
             offset = search.threshold(session.decide, -RANGE_MV, RANGE_MV)
         finally:

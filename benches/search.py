@@ -52,20 +52,33 @@ def threshold(decide, low, high, resolution=RESOLUTION_MV):
 # -----------------------------------------------------------------------------
 # Trim code
 # -----------------------------------------------------------------------------
-def trim(codes, split, target=SPLIT_MV):
-    """(code, split) of the first code, in order of increasing delay, whose split reaches target (mV)."""
-    codes = list(codes)
+def descend(codes, split, target=SPLIT_MV, down_to=None):
+    """The pick of a search that runs the codes from the longest delay down.
+
+    It stops at the first code whose split is below target, and the pick is
+    the code above it; where every code reaches target the pick is the
+    shortest, and where the longest misses the pick is the longest, which
+    then fails its row. Where down_to is below the first miss, the codes on
+    down to it are run as well.
+    """
+    codes = sorted(codes)
     if not codes:
         raise SearchError("there are no codes to try")
-    widest = -math.inf
-    for code in codes:
+    if down_to is not None and down_to not in codes:
+        raise SearchError(f"the code {down_to!r} is not one of {codes}")
+    floor = codes[-1] if down_to is None else down_to
+    missed = None
+    for code in reversed(codes):
         try:
             value = _number(split(code), f"the split at code {code!r}")
         except SearchError:
             raise
         except Exception as error:
             raise SearchError(f"the split at code {code!r} failed: {error}") from error
-        if value >= target:
-            return code, value
-        widest = max(widest, value)
-    raise SearchError(f"no code reaches {target:g} mV; the widest split is {widest:g} mV")
+        if value < target and missed is None:
+            missed = code
+        if missed is not None and code <= floor:
+            break
+    if missed is None:
+        return codes[0]
+    return codes[-1] if missed == codes[-1] else codes[codes.index(missed) + 1]

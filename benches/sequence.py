@@ -14,6 +14,7 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 POWER_DOWN_CYCLES = 100
 WAKE_TO_ACCESS_NS = 6.75
+LOW_PHASE_LEAD_NS = 2.5    # wake 7.5 ns after a rising edge, in the low phase
 
 
 @dataclasses.dataclass
@@ -37,9 +38,10 @@ class Plan:
     resets: list = dataclasses.field(default_factory=list)       # (fall, rise) of rst_n in ns
     stop_ns: float = 0.0
     max_step_ns: float = 1.0   # largest time step of the transient
+    first_edge_ns: float = FIRST_EDGE_NS
 
     def edge(self, index):
-        return FIRST_EDGE_NS + index * PERIOD_NS
+        return self.first_edge_ns + index * PERIOD_NS
 
 
 def checkerboard(address, inverse=False):
@@ -94,37 +96,41 @@ def reset_during(plan, cycle):
 
 
 def macro_rw():
-    """Checkerboard, then read and overwritten with the inverse address by address, then a power-down.
+    """Checkerboard, then read and overwritten address by address, then a power-down.
 
     Each address is read and at once written with the inverse, in rising
     order (a March element), so a row that opens with another of the same
-    parity shows as a wrong read. A reset falls in the middle of a write
-    (word 7, with the wrong data, written again after it) and of a read (word
-    5, read again after it); every other word is read later, so a change to
-    it shows. The inverse is then read back after 1 us of power-down, and
-    these reads count for both groups. The first wake rises exactly
-    WAKE_TO_ACCESS_NS ahead of an edge that writes word 3, the second just
-    under it, so its first access, a read, comes one period later. The second
-    power-down is entered during a read (word 5), and words 0 and 5 are read
-    after it.
+    parity shows as a wrong read. Words 1 and 2 get 0x0000 and 0xFFFF in
+    place of the inverse, so a later read of word 2 raises all 16 outputs
+    at once and the rail droop sees its worst data. A reset falls in the
+    middle of a write (word 7, with the inverse of word 0's data, written
+    again after it), so a reset that opened row 0 with the write's bitlines
+    would show, and of a read (word 5, read again after it); every other
+    word is read later, so a change to it shows. These words are then read
+    back after 1 us of power-down and count for both groups. The first wake
+    rises exactly WAKE_TO_ACCESS_NS ahead of an edge that writes word 3. The
+    second power-down is entered during a read (word 5) and its wake rises
+    in the low phase of the clock, so its first access, a read, comes at the
+    edge after next; words 0 and 5 are read after it.
     """
     board = [checkerboard(a) for a in range(16)]
-    inverse = [checkerboard(a, inverse=True) for a in range(16)]
+    stored = [checkerboard(a, inverse=True) for a in range(16)]
+    stored[1], stored[2] = 0x0000, 0xFFFF
     plan = Plan("macro_rw", [Cycle(), Cycle()])
     plan.cycles += writes(board[:7], "")
-    reset_during(plan, Cycle(ce=1, we=1, addr=7, din=inverse[7]))
+    reset_during(plan, Cycle(ce=1, we=1, addr=7, din=board[0] ^ 0xFFFF))
     plan.cycles += writes(board[7:], "", range(7, 16))
     for address in range(16):
         if address == 5:
             reset_during(plan, Cycle(ce=1, addr=5))
         plan.cycles += reads([board[address]], "errors", [address])
-        plan.cycles += writes([inverse[address]], "", [address])
+        plan.cycles += writes([stored[address]], "", [address])
     power_down(plan, WAKE_TO_ACCESS_NS)
-    words = list(inverse)
+    words = list(stored)
     words[3] = board[3]
     plan.cycles += writes([words[3]], "", [3])
     plan.cycles += reads(words, "errors retention")
-    power_down(plan, WAKE_TO_ACCESS_NS - 0.1, during_read=5)
+    power_down(plan, LOW_PHASE_LEAD_NS, during_read=5)
     plan.cycles += reads([words[0], words[5]], "retention", [0, 5])
     plan.cycles.append(Cycle())
     plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0

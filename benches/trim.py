@@ -4,13 +4,14 @@
 # =============================================================================
 """Run through signoff as a command bench with cell = sram_column.
 
-One transient reads the far row (row 0) with each trim code in turn, a 1 and
-then a 0, on a read path whose every stage drives its real next stage: the
-controller, strobes, sense delay, decoder and drivers as in the macro, the
-column, and for the other 15 bits the cells, precharge, write drivers and
-sense amplifiers that load the wordline, pre_n, we_p and sae. The smallest
-code whose split reaches 100 mV is chosen, and the access time at that code
-is printed with it.
+Each code gets its own transient of the far-row (row 0) read path, in which
+every stage drives its real next stage: the controller, strobes, sense delay,
+decoder and drivers as in the macro, the column, and for the other 15 bits
+the cells, precharge, write drivers and sense amplifiers that load the
+wordline, pre_n, we_p and sae. The search runs the codes from the largest
+down and stops at the first whose split is below 100 mV; the code above it is
+the pick. It goes on down to the trim table's code where that is lower, so
+the split at the table's code is always measured.
 """
 
 import re
@@ -28,12 +29,18 @@ import trim_table  # noqa: E402
 CODES = [0, 1, 2, 3]
 OPTIONS = "klu method=trap reltol=1e-5"   # the split needs the tighter tolerance (doc/solver.rst)
 SPLIT_MIN_MV = 100.0
-REPEAT = "repeat"   # group of a read that follows a read of the same word, whose dout does not move
+TIMED = "timed"     # group of a read whose dout moves, which gives the access time
+REPEAT = "repeat"   # group of a read that follows a read of the same word
+FAR_ROW, OTHER_ROW = 0, 1
+# The rails rise from 0 V and release about 7 ns after the start at slow
+# devices, 85 C, so the first edge, a write, comes at 10 ns. The run ends
+# once the last read has fired its sense amplifier and closed its wordline.
+FIRST_EDGE_NS = 10.0
+LAST_READ_NS = 5.0
 LOAD_COLUMNS = 15
 # Lines whose wiring a load column copies from the measured column: the
 # column's node of each (the far wordline for the wordline)
 WIRED = {"bl": "bl", "blb": "blb", "wl": "wl0", "pre_n": "pre_n", "we_p": "we_p", "sae": "sae"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NS = 1e-9
 
 
@@ -41,39 +48,37 @@ NS = 1e-9
 # Plan
 # -----------------------------------------------------------------------------
 def plan():
-    """Two idle edges, then per code: write 1, read, read again, write 0, read, read again.
+    """The far row read as 1 and as 0, each after a write of the inverse to row 1, and read again.
 
-    The code is set up with the first write. The first read of each word
-    moves dout and gives the access time; the second reads the same word of
-    the same row again, the history of those tried that gives the least split
-    (2 mV to 4 mV less than a read after a write, doc/solver.rst 2.4), and
-    gives a split only. Every read gives a bitline dip.
+    The far row starts at 1 and row 1 at 0, as the checkerboard leaves them.
+    A read after a write of the inverse word to another row and a read after
+    a read of the same word are the two histories measured to give the least
+    split (doc/failures.rst 5.13 and 5.16). din changes from the inverse word
+    to the word read in the setup of the read, the case that moved the
+    bitlines most before din_q loaded on writes alone.
     """
-    cycles, trims = [sequence.Cycle(), sequence.Cycle()], [CODES[0], CODES[0]]
-    for code in CODES:
-        for word in (1, 0):
-            cycles += [sequence.Cycle(ce=1, we=1, din=word),
-                       sequence.Cycle(ce=1, expect=word, group=f"code{code}"),
-                       sequence.Cycle(ce=1, expect=word, group=f"code{code} {REPEAT}")]
-        trims += [code] * 6
-    cycles.append(sequence.Cycle())
-    trims.append(CODES[-1])
-    result = sequence.Plan("trim", cycles)
-    result.stop_ns = result.edge(len(cycles) - 1) + 1.0
-    return result, trims
+    cycles = []
+    for word in (1, 0):
+        if word == 0:
+            cycles.append(sequence.Cycle(ce=1, we=1, addr=FAR_ROW, din=word))
+        cycles += [sequence.Cycle(ce=1, we=1, addr=OTHER_ROW, din=1 - word),
+                   sequence.Cycle(ce=1, addr=FAR_ROW, din=word, expect=word, group=TIMED),
+                   sequence.Cycle(ce=1, addr=FAR_ROW, din=word, expect=word, group=REPEAT)]
+    result = sequence.Plan("trim", cycles, first_edge_ns=FIRST_EDGE_NS)
+    result.stop_ns = result.edge(len(cycles) - 1) + LAST_READ_NS
+    return result
 
 
-def pin_waves(read_plan, trims):
-    pins = {"clk": (0, []), "ce": (0, []), "we": (0, []), "din0": (0, []), "rst_n": (0, [(5.0, 1)]),
-            "trim1": ((trims[0] >> 1) & 1, []), "trim0": (trims[0] & 1, [])}
+def pin_waves(read_plan):
+    pins = {"clk": (0, []), "ce": (0, []), "we": (0, []), "addr0": (0, []), "din0": (0, []),
+            "rst_n": (0, [(5.0, 1)])}
     for index, cycle in enumerate(read_plan.cycles):
         edge = read_plan.edge(index)
         setup = edge - sequence.PERIOD_NS / 2
         pins["ce"][1].append((setup, cycle.ce))
         pins["we"][1].append((setup, cycle.we))
+        pins["addr0"][1].append((setup, cycle.addr & 1))
         pins["din0"][1].append((setup, cycle.din & 1))
-        pins["trim1"][1].append((setup, (trims[index] >> 1) & 1))
-        pins["trim0"][1].append((setup, trims[index] & 1))
         pins["clk"][1].extend([(edge, 1), (edge + sequence.PERIOD_NS / 2, 0)])
     return pins
 
@@ -91,14 +96,6 @@ def rail_units(top_text):
     return units
 
 
-def spice_number(word):
-    """A SPICE value such as 4.4e-16 or 23.1f, in SI units."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", word.lower())
-    if not match:
-        raise ngspice_run.BenchError(f"unreadable capacitor value {word!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
 def column_wiring(netlist_text):
     """Wiring capacitance in farads on each line of WIRED: the sum of the capacitors at its node in sram_column.
 
@@ -110,22 +107,21 @@ def column_wiring(netlist_text):
         raise ngspice_run.BenchError("the column netlist defines no subcircuit sram_column")
     totals = {node: 0.0 for node in WIRED.values()}
     for line in body[1].splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("c"):
+        if not line.strip()[:1].lower() == "c":
             continue
-        if len(words) < 4:
-            raise ngspice_run.BenchError(f"unreadable capacitor line {line.strip()!r}")
-        value = spice_number(words[3])
-        for node in {words[1].lower(), words[2].lower()} & set(totals):
+        nodes, value = ngspice_run.capacitor(line.strip())
+        for node in set(nodes) & set(totals):
             totals[node] += value
     return {line: totals[node] for line, node in WIRED.items()}
 
 
-def deck(read_plan, trims, header, netlist):
+def deck(read_plan, code, header, netlist, column):
+    """The read path at one code; netlist is signoff's column, column the copy that the deck includes."""
+    text = Path(netlist).read_text()
     wordlines = " ".join(f"wl{row}" for row in range(16))
-    lines = ["trim: far-row read path at every sense-enable code",
-             f'.include "{header}"', f'.include "{netlist}"', f".include {ngspice_run.KIT_CELLS}"]
-    lines += ngspice_run.project_includes(Path(netlist).read_text(),
+    lines = [f"trim: far-row read path at sense-enable code {code}",
+             f'.include "{header}"', f'.include "{column}"', f".include {ngspice_run.KIT_CELLS}"]
+    lines += ngspice_run.project_includes(text,
                                           ["sram_ctrl", "sram_rows", "sram_strobes", "sram_se_delay", "sram_dout",
                                            "sram_power_ctrl", "sram_header", "sram_decap", "sram_bitcell",
                                            "sram_precharge", "sram_write_driver", "sram_sense_amp"])
@@ -138,8 +134,12 @@ def deck(read_plan, trims, header, netlist):
               "", "* inputs through kit buffers",
               "xbuffer_wake wake wake_source vbench 0 sg13g2_buf_1",
               "vzero_source zero_source 0 0",
-              "xbuffer_zero zero zero_source vbench 0 sg13g2_buf_1"]
-    for pin, (start, changes) in pin_waves(read_plan, trims).items():
+              "xbuffer_zero zero zero_source vbench 0 sg13g2_buf_1",
+              f"vtrim1_source trim1_source 0 {'{vdd}' if code & 2 else 0}",
+              "xbuffer_trim1 trim1 trim1_source vbench 0 sg13g2_buf_1",
+              f"vtrim0_source trim0_source 0 {'{vdd}' if code & 1 else 0}",
+              "xbuffer_trim0 trim0 trim0_source vbench 0 sg13g2_buf_1"]
+    for pin, (start, changes) in pin_waves(read_plan).items():
         cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
         lines += [f"v{pin}_source {pin}_source 0 {stimulus.pwl(changes, start)}",
                   f"xbuffer_{pin} {pin} {pin}_source vbench 0 {cell}"]
@@ -153,7 +153,7 @@ def deck(read_plan, trims, header, netlist):
     lines += [f"xdecap_p{k} vvp 0 sram_decap" for k in range(units["xdecap_p"])]
     lines += [f"xdecap_c{k} vvc 0 sram_decap" for k in range(units["xdecap_c"])]
     lines += ["", "* controller, strobes and rows",
-              f"xctrl clk ce we zero zero zero zero {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
+              f"xctrl clk ce we zero zero zero addr0 {din} rst_core_n rst_data_n addr_q3 addr_q2 addr_q1 addr_q0",
               f"+ {din_q} row_go wr_go rd_go vvc 0 sram_ctrl",
               "xstrobes row_go wr_go rd_go sae pre_n row_en_n we_p se_go vvp 0 sram_strobes",
               "xsense_delay se_go trim1 trim0 sae vvp 0 sram_se_delay",
@@ -169,7 +169,7 @@ def deck(read_plan, trims, header, netlist):
               "", "* loads of the other 15 bits on the far wordline and the strobes, each with the wiring",
               "* that the measured column's netlist holds on the same lines, scaled by the kit's",
               "* capacitor corner as the other wire estimates are"]
-    wiring = column_wiring(Path(netlist).read_text())
+    wiring = column_wiring(text)
     wires = [("a", "lbl{k}", "bl"), ("b", "lblb{k}", "blb"), ("w", "wl0", "wl"),
              ("p", "pre_n", "pre_n"), ("e", "we_p", "we_p"), ("s", "sae", "sae")]
     for k in range(1, LOAD_COLUMNS + 1):
@@ -180,15 +180,19 @@ def deck(read_plan, trims, header, netlist):
         lines += [f"xload_wire{k}{tag} {node.format(k=k)} 0 cparasitic c={wiring[line]:.6g}"
                   for tag, node, line in wires if wiring[line] > 0]
     lines += ["", "* initial state, a checkerboard down the column and along the far row"]
-    joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
+    joiner = ngspice_run.cell_joiner(text)
     lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0, joiner) for row in range(16)]
     lines += [stimulus.cell_state(f"xload_cell{k}", k % 2 == 0) for k in range(1, LOAD_COLUMNS + 1)]
-    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(se_go) v(vvp)"
+    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(wl1)"
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {read_plan.stop_ns:g}n 0 1n uic",
-              f"wrdata trim.dat {saved}", ".endc", ".end"]
+              f"wrdata {run_name(code)}.dat {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_name(code):
+    return f"trim_code{code}"
 
 
 # -----------------------------------------------------------------------------
@@ -227,48 +231,66 @@ def bitline_dip_mv(table, read_plan, index, vdd):
 
 
 def code_figures(table, read_plan, vdd):
-    """For each code the least split and deepest bitline dip of its four reads, and the slower access of two."""
-    result = {}
-    for code in CODES:
-        reads = [index for index, cycle in enumerate(read_plan.cycles) if f"code{code}" in cycle.group.split()]
-        timed = [index for index in reads if REPEAT not in read_plan.cycles[index].group.split()]
-        if len(reads) != 4 or len(timed) != 2:
-            raise macro_post.MeasureError(f"code {code} has {len(reads)} reads and {len(timed)} timed, not 4 and 2")
-        split = min(read_split_mv(table, read_plan, index, vdd) for index in reads)
-        access = max(read_access_ns(table, read_plan, index, vdd) for index in timed)
-        dip = max(bitline_dip_mv(table, read_plan, index, vdd) for index in reads)
-        result[code] = (split, access, dip)
-    return result
+    """Least split of the four reads, the least of each word, the slower access of the two timed reads, deepest dip."""
+    reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.expect is not None]
+    timed = [index for index in reads if read_plan.cycles[index].group == TIMED]
+    words = sorted(read_plan.cycles[index].expect for index in reads)
+    if len(reads) != 4 or len(timed) != 2 or words != [0, 0, 1, 1]:
+        raise macro_post.MeasureError(f"the plan has {len(reads)} reads and {len(timed)} timed, not two of each word")
+    for index in timed:
+        edge = read_plan.edge(index - 1) * NS
+        if not macro_post.crossings(table, "wl1", vdd / 2, True, edge, edge + sequence.PERIOD_NS * NS):
+            raise macro_post.MeasureError(f"the write to row {OTHER_ROW} at {edge / NS:.1f} ns opened no wordline")
+    splits = {index: read_split_mv(table, read_plan, index, vdd) for index in reads}
+    least = {word: min(split for index, split in splits.items() if read_plan.cycles[index].expect == word)
+             for word in (0, 1)}
+    return {"split": min(least.values()), "split_one": least[1], "split_zero": least[0],
+            "access": max(read_access_ns(table, read_plan, index, vdd) for index in timed),
+            "dip": max(bitline_dip_mv(table, read_plan, index, vdd) for index in reads)}
 
 
-def choose(figures):
-    """The smallest code that reaches the split; where none does, the longest code, which then fails its row."""
-    try:
-        code, _ = search.trim(CODES, lambda code: figures[code][0], SPLIT_MIN_MV)
-    except search.SearchError:
-        code = CODES[-1]
-    return code
+def measure(code, read_plan, header, netlist, column, folder, vdd):
+    name = run_name(code)
+    ngspice_run.run(deck(read_plan, code, header, netlist, column), folder, name, minutes=15)
+    return code_figures(macro_post.read_table(Path(folder) / f"{name}.dat"), read_plan, vdd)
+
+
+def results(figures, pick, listed):
+    """The printed figures of a search: each code that ran, the pick, and the table's code."""
+    lines = []
+    for code in sorted(figures):
+        lines += [f"split_code{code}_mv = {figures[code]['split']:.4g}",
+                  f"access_code{code}_ns = {figures[code]['access']:.4g}"]
+    chosen = figures[pick]
+    lines += [f"trim_code = {pick}",
+              f"table_code = {listed}",
+              f"code_short = {max(0, pick - listed)}",
+              f"code_spare = {listed - pick}",
+              f"split_mv = {chosen['split']:.4g}",
+              f"access_ns = {chosen['access']:.4g}",
+              f"bitline_dip_mv = {chosen['dip']:.4g}",
+              f"read_asymmetry_mv = {chosen['split_one'] - chosen['split_zero']:.4g}",
+              f"table_split_mv = {figures[listed]['split']:.4g}",
+              f"split_top_mv = {figures[CODES[-1]]['split']:.4g}"]
+    return lines
 
 
 def main():
     try:
         header, netlist, folder, vdd = ngspice_run.corner_environment()
         listed = trim_table.corner_code()
-        read_plan, trims = plan()
-        ngspice_run.run(deck(read_plan, trims, header, netlist), folder, "trim", minutes=40)
-        figures = code_figures(macro_post.read_table(folder / "trim.dat"), read_plan, vdd)
-    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:
+        column = ngspice_run.scaled_netlist(netlist, folder)
+        read_plan = plan()
+        figures = {}
+
+        def split(code):
+            figures[code] = measure(code, read_plan, header, netlist, column, folder, vdd)
+            return figures[code]["split"]
+
+        pick = search.descend(CODES, split, SPLIT_MIN_MV, down_to=listed)
+    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError, search.SearchError) as error:
         raise SystemExit(f"trim.py: error: {error}") from None
-    code = choose(figures)
-    for each in CODES:
-        print(f"split_code{each}_mv = {figures[each][0]:.4g}")
-        print(f"access_code{each}_ns = {figures[each][1]:.4g}")
-    print(f"trim_code = {code}")
-    print(f"table_code = {listed}")
-    print(f"code_mismatch = {abs(code - listed)}")
-    print(f"split_mv = {figures[code][0]:.4g}")
-    print(f"access_ns = {figures[code][1]:.4g}")
-    print(f"bitline_dip_mv = {figures[code][2]:.4g}")
+    print("\n".join(results(figures, pick, listed)))
 
 
 if __name__ == "__main__":

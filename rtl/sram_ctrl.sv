@@ -41,13 +41,14 @@ module sram_ctrl (
     assign rd_go  = read_clk & qual;
 
     // Address and data registers
+    // din_q loads only for a write, because its write-driver gates couple
+    // into the bitlines and would move them during a read.
     always_ff @(posedge clk or negedge rst_data_n)
-        if (!rst_data_n) begin
-            addr_q <= '0;
-            din_q  <= '0;
-        end else begin
-            addr_q <= addr;
-            din_q  <= din;
-        end
+        if (!rst_data_n) addr_q <= '0;
+        else             addr_q <= addr;
+
+    always_ff @(posedge clk or negedge rst_data_n)
+        if (!rst_data_n)   din_q <= '0;
+        else if (ce && we) din_q <= din;
 
 endmodule

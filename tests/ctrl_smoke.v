@@ -64,18 +64,18 @@ module ctrl_smoke;
         #7  check(3'b110, 4'h5, 16'ha5a5);
         #4  check(3'b000, 4'h5, 16'ha5a5);
 
-        // Read
+        // Read, din_q keeps the written word
         we = 1'b0;
         addr = 4'h9;
         din = 16'h0f0f;
-        #5  check(3'b101, 4'h9, 16'h0f0f);
+        #5  check(3'b101, 4'h9, 16'ha5a5);
 
         // Deselected
         #5  ce = 1'b0;
         addr = 4'h3;
         #2  ce = 1'b1;
         #1  ce = 1'b0;
-        #4  check(3'b000, 4'h3, 16'h0f0f);
+        #4  check(3'b000, 4'h3, 16'ha5a5);
 
         // Data reset
         rst_data_n = 1'b0;

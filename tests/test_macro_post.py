@@ -220,6 +220,55 @@ def test_precharge_is_timed_where_its_pmos_turns_on():
     assert macro_post.wordline_to_precharge_ps(table, plan, VDD) == pytest.approx(400 + 300, abs=25)
 
 
+def reset_table(resets, wordline_close_ns, predecode_ns, reopen_ns=None):
+    """Resets 1 ns into accesses at 20 ns and 50 ns: wordline 7 opens 0.5 ns after the edge and closes
+    wordline_close_ns[k] after the reset, a predecoded line moves predecode_ns[k] after it, and with
+    reopen_ns row 0 opens that long after the second reset and stays open."""
+    plan = sequence.Plan("test", [sequence.Cycle()] * 8)
+    plan.resets = [(edge + 1.0, edge + 4.0) for edge in resets]
+    times = grid(plan.edge(len(plan.cycles)))
+    table = {"time": times}
+    wordline, row0, line = [], [], []
+    for (fall, _), close, move in zip(plan.resets, wordline_close_ns, predecode_ns):
+        wordline += [(fall - 0.5, VDD), (fall + close, 0)]
+        line += [(fall + move, 0), (fall + 6, VDD)]
+    if reopen_ns is not None:
+        row0 += [(plan.resets[1][0] + reopen_ns, VDD)]
+    for node in macro_post.WORDLINES:
+        changes = wordline if node.endswith("wl7") else row0 if node.endswith("wl0") else []
+        table[f"v({node})"] = steps(times, 0, changes)
+    for index, node in enumerate(macro_post.PREDECODED):
+        table[f"v({node})"] = steps(times, VDD, line if index == 2 else [])
+    return table, plan
+
+
+def test_reset_row_margin_takes_the_worse_reset_in_either_order():
+    table, plan = reset_table([20.0, 50.0], (0.2, 0.4), (1.0, 1.0))
+    assert macro_post.reset_row_margin_ps(table, plan, VDD) == pytest.approx(600, abs=25)
+    table, plan = reset_table([20.0, 50.0], (0.4, 0.2), (1.0, 1.0))
+    assert macro_post.reset_row_margin_ps(table, plan, VDD) == pytest.approx(600, abs=25)
+
+
+def test_reset_row_margin_is_negative_where_the_row_closes_late():
+    table, plan = reset_table([20.0, 50.0], (0.2, 1.3), (1.0, 1.0))
+    assert macro_post.reset_row_margin_ps(table, plan, VDD) == pytest.approx(-300, abs=25)
+
+
+def test_row_zero_opened_after_the_reset_gives_a_negative_margin():
+    table, plan = reset_table([20.0, 50.0], (0.2, 0.2), (1.0, 1.0), reopen_ns=1.2)
+    assert macro_post.reset_row_margin_ps(table, plan, VDD) < -1900
+
+
+def test_reset_row_margin_needs_a_predecoded_move_and_a_reset():
+    table, plan = reset_table([20.0, 50.0], (0.2, 0.2), (9.0, 9.0))
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.reset_row_margin_ps(table, plan, VDD)
+    table, plan = reset_table([20.0, 50.0], (0.2, 0.2), (1.0, 1.0))
+    plan.resets = []
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.reset_row_margin_ps(table, plan, VDD)
+
+
 # -----------------------------------------------------------------------------
 # Supply figures
 # -----------------------------------------------------------------------------

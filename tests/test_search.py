@@ -55,33 +55,58 @@ def test_threshold_rejects_garbled_input(low, high, answer):
 # -----------------------------------------------------------------------------
 # Trim
 # -----------------------------------------------------------------------------
-def test_trim_picks_the_first_code_that_passes():
-    splits = {0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}
-    assert search.trim([0, 1, 2, 3], splits.get) == (2, 130.0)
+def descent(splits, down_to=None):
+    """The pick and the codes run, in order."""
+    ran = []
+
+    def split(code):
+        ran.append(code)
+        return splits[code]
+    return search.descend(list(splits), split, down_to=down_to), ran
 
 
-def test_trim_ignores_a_later_code_that_falls_back():
-    splits = {0: 80.0, 1: 120.0, 2: 95.0, 3: 150.0}
-    assert search.trim([0, 1, 2, 3], splits.get) == (1, 120.0)
-    splits = {0: 80.0, 1: 95.0, 2: 120.0, 3: 99.0}
-    assert search.trim([0, 1, 2, 3], splits.get) == (2, 120.0)
+def test_descent_stops_at_the_first_miss_and_picks_the_code_above():
+    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}) == (2, [3, 2, 1])
 
 
-def test_trim_takes_exactly_the_target():
-    assert search.trim([0, 1], {0: 99.9, 1: 100.0}.get) == (1, 100.0)
+def test_descent_runs_on_to_a_lower_table_code():
+    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, down_to=0) == (2, [3, 2, 1, 0])
+    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, down_to=3) == (2, [3, 2, 1])
 
 
-def test_trim_fails_when_no_code_reaches_the_target():
-    with pytest.raises(search.SearchError, match="no code"):
-        search.trim([0, 1, 2, 3], {0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}.get)
+def test_descent_ignores_a_lower_code_that_passes_again():
+    assert descent({0: 120.0, 1: 95.0, 2: 130.0, 3: 150.0}) == (2, [3, 2, 1])
+    assert descent({0: 120.0, 1: 95.0, 2: 130.0, 3: 150.0}, down_to=0) == (2, [3, 2, 1, 0])
 
 
-@pytest.mark.parametrize("splits", [{0: 50.0, 1: "wide"}, {0: 50.0, 1: float("nan")}, {0: 50.0}])
-def test_trim_rejects_garbled_splits(splits):
+def test_descent_takes_exactly_the_target():
+    assert descent({0: 99.9, 1: 100.0}) == (1, [1, 0])
+
+
+def test_every_code_passing_picks_the_shortest():
+    assert descent({0: 101.0, 1: 150.0, 2: 200.0, 3: 250.0}, down_to=3) == (0, [3, 2, 1, 0])
+
+
+def test_longest_code_missing_picks_the_longest():
+    assert descent({0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}, down_to=3) == (3, [3])
+    assert descent({0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}, down_to=1) == (3, [3, 2, 1])
+
+
+@pytest.mark.parametrize("splits", [{0: 50.0, 1: "wide"}, {0: 50.0, 1: float("nan")}, {0: 50.0, 1: None}])
+def test_descent_rejects_garbled_splits(splits):
     with pytest.raises(search.SearchError):
-        search.trim([0, 1], splits.get)
+        descent(splits)
 
 
-def test_trim_needs_codes():
+def test_descent_fails_where_a_run_fails():
+    def split(code):
+        raise RuntimeError("ngspice failed")
+    with pytest.raises(search.SearchError, match="failed"):
+        search.descend([0, 1], split)
+
+
+def test_descent_needs_codes_and_a_known_table_code():
     with pytest.raises(search.SearchError):
-        search.trim([], lambda code: 150.0)
+        search.descend([], lambda code: 150.0)
+    with pytest.raises(search.SearchError):
+        search.descend([0, 1, 2, 3], lambda code: 150.0, down_to=4)

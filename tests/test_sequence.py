@@ -69,7 +69,34 @@ def test_wakes_meet_the_first_access_rule_at_both_ends():
         early = [i for i, c in enumerate(plan.cycles) if rise < plan.edge(i) < plan.edge(index) and c.ce]
         assert early == []
     assert (sequence.WAKE_TO_ACCESS_NS, 1) in leads
-    assert (round(sequence.WAKE_TO_ACCESS_NS + sequence.PERIOD_NS - 0.1, 6), 0) in leads
+    assert (round(sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS, 6), 0) in leads
+
+
+def test_one_wake_of_the_rw_plan_rises_in_the_low_phase():
+    plan = sequence.macro_rw()
+    phases = [(rise - sequence.FIRST_EDGE_NS) % sequence.PERIOD_NS for rise in plan.wake_rises]
+    assert any(phase > sequence.PERIOD_NS / 2 for phase in phases)
+    assert any(phase < sequence.PERIOD_NS / 2 for phase in phases)
+
+
+def test_rw_plan_raises_every_output_after_a_read_of_zero():
+    plan = sequence.macro_rw()
+    reads = [cycle.expect for cycle in plan.cycles if cycle.expect is not None and cycle.clock]
+    assert (0x0000, 0xFFFF) in list(zip(reads, reads[1:]))
+
+
+def test_reset_during_a_write_carries_data_unlike_word_zero():
+    plan = sequence.macro_rw()
+    interrupted = [cycle for cycle in plan.cycles if cycle.interrupted and cycle.we]
+    assert len(interrupted) == 1
+    assert interrupted[0].din ^ sequence.checkerboard(0) == 0xFFFF
+
+
+def test_replay_catches_a_reset_that_writes_row_zero():
+    plan = sequence.macro_rw()
+    index = next(i for i, cycle in enumerate(plan.cycles) if cycle.interrupted and cycle.we)
+    plan.cycles.insert(index + 1, sequence.Cycle(ce=1, we=1, addr=0, din=plan.cycles[index].din))
+    assert memory_model(plan) != []
 
 
 @pytest.mark.parametrize("code", [1, 2])

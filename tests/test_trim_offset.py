@@ -21,45 +21,46 @@ VDD = 1.2
 NS = 1e-9
 
 
-def trim_table(splits, accesses, swap_sides=False, dips=None, late_dip_mv=0.0):
-    """Reads at the far row: per code, the splits of its four reads in mV (1, 1 again, 0, 0 again) and
-    the access times of its two timed reads in ns (1, 0); a read again leaves dout where it was.
+def trim_table(splits, accesses, swap_sides=False, dips=None, late_dip_mv=0.0, open_other_row=True):
+    """Reads of one code's run at the far row: the splits of its four reads in mV (1, 1 again, 0, 0 again)
+    and the access times of its two timed reads in ns (1, 0); a read again leaves dout where it was.
 
-    dips gives per code the dip of the bitline that stays high while the
-    wordline is open in each read, and late_dip_mv a deeper one after the
-    wordline closes.
+    dips gives the dip of the bitline that stays high while the wordline is
+    open in each read, and late_dip_mv a deeper one after the wordline
+    closes.
     """
-    plan, _ = trim.plan()
+    plan = trim.plan()
     times = numpy.arange(0, plan.stop_ns + 0.005, 0.005) * NS
     table = {"time": times}
-    clk, sae, dout, wordline = [], [], [], []
+    clk, sae, dout, wordline, other = [], [], [], [], []
     bl, blb = numpy.full(times.shape, VDD), numpy.full(times.shape, VDD)
-    order = {code: 0 for code in trim.CODES}
-    timed = {code: 0 for code in trim.CODES}
+    order = timed = 0
     for index, cycle in enumerate(plan.cycles):
         edge = plan.edge(index)
         clk += [(edge, VDD), (edge + 5, 0)]
         if cycle.expect is None:
             continue
-        code = int(cycle.group.split()[0][4:])
-        split = splits[code][order[code]]
-        order[code] += 1
-        if trim.REPEAT not in cycle.group.split():
-            dout.append((edge + accesses[code][timed[code]], VDD if cycle.expect else 0))
-            timed[code] += 1
+        split = splits[order]
+        order += 1
+        if cycle.group == trim.TIMED:
+            dout.append((edge + accesses[timed], VDD if cycle.expect else 0))
+            timed += 1
         sae += [(edge + 1.0, VDD), (edge + 5.5, 0)]
         wordline += [(edge + 0.4, VDD), (edge + 1.3, 0)]
+        if cycle.group == trim.TIMED and open_other_row:
+            other += [(edge - 10 + 0.4, VDD), (edge - 10 + 5.0, 0)]
         window = (times >= (edge + 0.5) * NS) & (times < (edge + 5) * NS)
         falling = blb if (cycle.expect == 1) != swap_sides else bl
         falling[window] = VDD - split / 1000
         high = bl if falling is blb else blb
         if dips:
-            high[(times >= (edge + 1.0) * NS) & (times < (edge + 1.2) * NS)] = VDD - dips[code][order[code] - 1] / 1000
+            high[(times >= (edge + 1.0) * NS) & (times < (edge + 1.2) * NS)] = VDD - dips[order - 1] / 1000
         high[(times >= (edge + 2.0) * NS) & (times < (edge + 2.2) * NS)] = VDD - late_dip_mv / 1000
     table["v(clk)"] = steps(times, 0, clk)
     table["v(sae)"] = steps(times, 0, sae)
     table["v(dout0)"] = steps(times, 0, dout)
     table["v(wl0)"] = steps(times, 0, wordline)
+    table["v(wl1)"] = steps(times, 0, other)
     table["v(bl)"], table["v(blb)"] = bl, blb
     return table, plan
 
@@ -72,78 +73,106 @@ def steps(times, start, changes):
     return values
 
 
-SPLITS = {0: (60, 70, 80, 75), 1: (130, 120, 110, 115), 2: (200, 195, 190, 185), 3: (300, 290, 280, 285)}
-ACCESS = {0: (1.2, 1.3), 1: (1.5, 1.4), 2: (1.6, 1.6), 3: (1.8, 1.7)}
-
-
-def test_least_split_of_four_reads_and_slower_access_in_either_order():
-    table, plan = trim_table(SPLITS, ACCESS)
+@pytest.mark.parametrize("splits, accesses, least, one, zero, slower", [
+    ((130, 120, 110, 115), (1.5, 1.4), 110, 120, 110, 1.5),
+    ((110, 115, 130, 120), (1.4, 1.5), 110, 110, 120, 1.5)])
+def test_least_split_of_each_word_and_slower_access_in_either_order(splits, accesses, least, one, zero, slower):
+    table, plan = trim_table(splits, accesses)
     figures = trim.code_figures(table, plan, VDD)
-    assert figures[0] == pytest.approx((60, 1.3, 0), abs=0.02)
-    assert figures[1] == pytest.approx((110, 1.5, 0), abs=0.02)
-    assert figures[2][0] == pytest.approx(185, abs=0.02)
+    assert figures["split"] == pytest.approx(least, abs=0.02)
+    assert (figures["split_one"], figures["split_zero"]) == pytest.approx((one, zero), abs=0.02)
+    assert figures["access"] == pytest.approx(slower, abs=0.02)
 
 
-def test_deeper_dip_of_four_reads_in_either_order_while_the_wordline_is_open():
-    dips = {0: (40, 90, 10, 20), 1: (90, 40, 5, 5), 2: (0, 0, 0, 70), 3: (0, 0, 0, 0)}
-    table, plan = trim_table(SPLITS, ACCESS, dips=dips, late_dip_mv=300)
-    figures = trim.code_figures(table, plan, VDD)
-    assert figures[0][2] == pytest.approx(90, abs=1)
-    assert figures[1][2] == pytest.approx(90, abs=1)
-    assert figures[2][2] == pytest.approx(70, abs=1)
-    assert figures[3][2] == pytest.approx(0, abs=1)
+@pytest.mark.parametrize("dips", [(40, 90, 10, 20), (20, 10, 90, 40)])
+def test_deepest_dip_of_four_reads_in_either_order_while_the_wordline_is_open(dips):
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4), dips=dips, late_dip_mv=300)
+    assert trim.code_figures(table, plan, VDD)["dip"] == pytest.approx(90, abs=1)
 
 
 def test_a_read_whose_wordline_never_opens_fails():
-    table, plan = trim_table(SPLITS, ACCESS)
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4))
     table["v(wl0)"] = numpy.zeros_like(table["time"])
     with pytest.raises(macro_post.MeasureError):
         trim.code_figures(table, plan, VDD)
 
 
-def test_plan_reads_each_word_after_its_write_and_again_at_the_code_of_the_read():
-    plan, trims = trim.plan()
-    reads = [index for index, cycle in enumerate(plan.cycles) if cycle.expect is not None]
-    assert [plan.cycles[index].expect for index in reads] == [1, 1, 0, 0] * len(trim.CODES)
-    for index in reads:
-        cycle, before = plan.cycles[index], plan.cycles[index - 1]
-        code = int(cycle.group.split()[0][4:])
-        assert trims[index] == trims[index - 1] == code and cycle.addr == 0
-        if trim.REPEAT in cycle.group.split():
-            assert (before.we, before.expect, before.addr) == (0, cycle.expect, 0)
-        else:
-            assert (before.we, before.din, before.addr) == (1, cycle.expect, 0)
-
-
-def test_a_plan_with_a_code_short_of_reads_fails():
-    table, plan = trim_table(SPLITS, ACCESS)
-    plan.cycles[4].group = "code0"
+def test_a_write_to_row_one_that_opens_no_wordline_fails():
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4), open_other_row=False)
     with pytest.raises(macro_post.MeasureError):
         trim.code_figures(table, plan, VDD)
 
 
-def test_smallest_code_that_reaches_the_split():
-    table, plan = trim_table(SPLITS, ACCESS)
-    assert trim.choose(trim.code_figures(table, plan, VDD)) == 1
+def test_plan_reads_the_far_row_after_a_write_of_the_inverse_to_another_row_and_again():
+    plan = trim.plan()
+    reads = [index for index, cycle in enumerate(plan.cycles) if cycle.expect is not None]
+    assert [plan.cycles[index].expect for index in reads] == [1, 1, 0, 0]
+    for index in reads:
+        cycle, before = plan.cycles[index], plan.cycles[index - 1]
+        assert cycle.addr == trim.FAR_ROW and cycle.din == cycle.expect
+        if cycle.group == trim.REPEAT:
+            assert (before.we, before.expect, before.addr) == (0, cycle.expect, trim.FAR_ROW)
+        else:
+            assert cycle.group == trim.TIMED
+            assert (before.we, before.din, before.addr) == (1, 1 - cycle.expect, trim.OTHER_ROW)
+    write_zero = [cycle for cycle in plan.cycles if cycle.we and cycle.addr == trim.FAR_ROW]
+    assert [cycle.din for cycle in write_zero] == [0]
 
 
-def test_no_code_reaching_the_split_reports_the_longest():
-    low = {code: (50, 50, 50, 50) for code in trim.CODES}
-    table, plan = trim_table(low, ACCESS)
-    assert trim.choose(trim.code_figures(table, plan, VDD)) == 3
+def test_pins_move_address_and_data_in_the_setup_of_each_cycle():
+    plan = trim.plan()
+    pins = trim.pin_waves(plan)
+    assert [level for _, level in pins["addr0"][1]] == [cycle.addr & 1 for cycle in plan.cycles]
+    assert all(time == plan.edge(index) - 5 for index, (time, _) in enumerate(pins["din0"][1]))
+
+
+def test_a_plan_with_a_read_short_fails():
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4))
+    plan.cycles[1].group = trim.REPEAT
+    with pytest.raises(macro_post.MeasureError):
+        trim.code_figures(table, plan, VDD)
 
 
 def test_wrong_bitline_gives_a_negative_split():
-    table, plan = trim_table(SPLITS, ACCESS, swap_sides=True)
-    figures = trim.code_figures(table, plan, VDD)
-    assert figures[2][0] == pytest.approx(-200, abs=1)
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4), swap_sides=True)
+    assert trim.code_figures(table, plan, VDD)["split"] == pytest.approx(-130, abs=1)
 
 
 def test_a_read_with_no_sense_enable_fails():
-    table, plan = trim_table(SPLITS, ACCESS)
+    table, plan = trim_table((130, 120, 110, 115), (1.5, 1.4))
     table["v(sae)"] = numpy.zeros_like(table["time"])
     with pytest.raises(macro_post.MeasureError):
         trim.code_figures(table, plan, VDD)
+
+
+def figure(split, one, zero, access=1.5, dip=200.0):
+    return {"split": split, "split_one": one, "split_zero": zero, "access": access, "dip": dip}
+
+
+def printed(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_results_give_the_pick_and_the_tables_own_code():
+    figures = {3: figure(180, 180, 185, 2.1), 2: figure(120, 124, 120, 1.9, 150), 1: figure(80, 80, 83, 1.7)}
+    values = printed(trim.results(figures, 2, 3))
+    assert values["trim_code"] == 2 and values["table_code"] == 3
+    assert (values["split_mv"], values["access_ns"], values["bitline_dip_mv"]) == (120, 1.9, 150)
+    assert (values["table_split_mv"], values["split_top_mv"]) == (180, 180)
+    assert (values["code_short"], values["code_spare"]) == (0, 1)
+    assert values["read_asymmetry_mv"] == pytest.approx(4)
+
+
+def test_results_of_a_short_table_and_a_weak_zero():
+    figures = {3: figure(180, 180, 185), 2: figure(120, 120, 126), 1: figure(80, 80, 83)}
+    values = printed(trim.results(figures, 2, 1))
+    assert (values["code_short"], values["code_spare"], values["table_split_mv"]) == (1, -1, 80)
+    assert values["read_asymmetry_mv"] == pytest.approx(-6)
+
+
+def test_results_need_the_tables_code_to_have_run():
+    with pytest.raises(KeyError):
+        trim.results({3: figure(180, 180, 185), 2: figure(90, 90, 95)}, 3, 1)
 
 
 # -----------------------------------------------------------------------------
@@ -219,45 +248,39 @@ def write_table(folder, text):
     return path
 
 
-def test_table_gives_the_code_of_corner_and_temperature(tmp_path):
-    path = write_table(tmp_path, "corner,temp,code\ntt,25,1\ntt,85,2\nss_cold,-40,3\n")
-    assert codes.code("tt", "25", path) == 1
-    assert codes.code("tt", "85.0", path) == 2
-    assert codes.code("ss_cold", -40, path) == 3
+def test_table_gives_the_code_of_each_process(tmp_path):
+    path = write_table(tmp_path, "process,code\ntt,1\nss,3\nff,0\n")
+    assert (codes.code("tt", path), codes.code("ss", path), codes.code("ff", path)) == (1, 3, 0)
 
 
-@pytest.mark.parametrize("text", ["", "corner,temp\ntt,25\n", "corner,temp,code\ntt,25,4\n",
-                                  "corner,temp,code\ntt,25,one\n", "corner,temp,code\ntt,25,1\ntt,25,2\n"])
+@pytest.mark.parametrize("text", ["", "process\ntt\n", "process,code\ntt,4\n", "process,code\ntt,one\n",
+                                  "process,code\ntt,1\ntt,2\n", "process,code\nnokit,1\n",
+                                  "corner,temp,code\ntt,25,1\n"])
 def test_garbled_tables_fail(tmp_path, text):
     with pytest.raises(codes.TableError):
-        codes.code("tt", 25, write_table(tmp_path, text))
+        codes.code("tt", write_table(tmp_path, text))
 
 
-def test_corner_missing_from_the_table_fails(tmp_path):
-    path = write_table(tmp_path, "corner,temp,code\ntt,25,1\n")
+def test_process_missing_from_the_table_fails(tmp_path):
+    path = write_table(tmp_path, "process,code\ntt,1\n")
     with pytest.raises(codes.TableError):
-        codes.code("ff_hot", 85, path)
+        codes.code("ff", path)
     with pytest.raises(codes.TableError):
-        codes.code("tt", 25, tmp_path / "absent.csv")
+        codes.code("tt", tmp_path / "absent.csv")
 
 
-def test_committed_table_covers_every_trim_run():
-    table = codes.read()
-    corners = {"tt": 25, "ss_cold": -40, "ff_hot": 85, "sf_cold": -40, "fs_hot": 85}
-    for corner, temp in corners.items():
-        for each in {temp, -40, 85}:
-            assert (corner, each) in table
+def test_committed_table_covers_every_process():
+    assert set(codes.read()) == {"tt", "ss", "ff", "sf", "fs"}
 
 
-def test_corner_code_needs_the_corner(monkeypatch, tmp_path):
-    path = write_table(tmp_path, "corner,temp,code\ntt,25,2\n")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert codes.corner_code(path) == 2
-    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+def test_corner_code_needs_the_process(monkeypatch, tmp_path):
+    path = write_table(tmp_path, "process,code\ntt,2\nff,1\n")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert codes.corner_code(path) == 1
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff_hot")
     with pytest.raises(codes.TableError):
         codes.corner_code(path)
-    monkeypatch.delenv("SIGNOFF_CORNER")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
     with pytest.raises(codes.TableError):
         codes.corner_code(path)
 
@@ -342,16 +365,14 @@ def test_column_without_capacitors_has_no_wiring_and_its_deck_adds_none(tmp_path
     assert set(trim.column_wiring(schematic).values()) == {0.0}
     netlist = tmp_path / "column.spice"
     netlist.write_text(schematic)
-    read_plan, trims = trim.plan()
-    text = trim.deck(read_plan, trims, tmp_path / "header.spice", netlist)
+    text = trim.deck(trim.plan(), 3, tmp_path / "header.spice", netlist, netlist)
     assert "xload_wire" not in text
 
 
 def test_deck_gives_each_load_column_the_measured_columns_wiring(tmp_path):
     netlist = tmp_path / "column.spice"
     netlist.write_text(EXTRACTED.replace("X0 blb wl0 q", "X0 blb wl0 xcell0_q"))
-    read_plan, trims = trim.plan()
-    text = trim.deck(read_plan, trims, tmp_path / "header.spice", netlist)
+    text = trim.deck(trim.plan(), 3, tmp_path / "header.spice", netlist, netlist)
     assert "xload_wire1a lbl1 0 cparasitic c=3.4e-15" in text and "xload_wire15b lblb15 0 cparasitic c=4e-16" in text
     assert "xload_wire7s sae 0 cparasitic c=2.5e-13" in text and text.count("xload_wire") == 15 * 6
 
@@ -361,3 +382,47 @@ def test_deck_gives_each_load_column_the_measured_columns_wiring(tmp_path):
 def test_garbled_column_wiring_fails(text):
     with pytest.raises(ngspice_run.BenchError):
         trim.column_wiring(text)
+
+
+@pytest.mark.parametrize("code", [1, 2])
+def test_deck_holds_the_trim_pins_at_its_code_and_includes_the_scaled_column(tmp_path, code):
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(EXTRACTED.replace("X0 blb wl0 q", "X0 blb wl0 xcell0_q"))
+    text = trim.deck(trim.plan(), code, tmp_path / "header.spice", netlist, tmp_path / "column_scaled.spice")
+    assert f"vtrim1_source trim1_source 0 {'{vdd}' if code & 2 else 0}" in text
+    assert f"vtrim0_source trim0_source 0 {'{vdd}' if code & 1 else 0}" in text
+    assert f'.include "{tmp_path / "column_scaled.spice"}"' in text and f'.include "{netlist}"' not in text
+    assert f"wrdata trim_code{code}.dat" in text
+
+
+# -----------------------------------------------------------------------------
+# Extracted wiring at the capacitor corner
+# -----------------------------------------------------------------------------
+def test_scaled_netlist_multiplies_every_capacitor_by_the_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    text = ngspice_run.scaled_netlist(netlist, tmp_path).read_text()
+    assert "Cw1 bl vss {2e-15*cap_cpara}" in text and "Cw4 sae vdd {2.5e-13*cap_cpara}" in text
+    assert "Cw0 bl blb {4e-16*cap_cpara}" in text
+    assert "X0 blb wl0 q vss sg13_lv_nmos w=0.15u l=0.13u" in text
+    assert text.count("*cap_cpara}") == 7
+
+
+def test_scaled_schematic_column_is_unchanged(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    schematic = ".subckt sram_column wl0 bl blb vss\nxcell0 bl blb wl0 vss sram_bitcell\n.ends"
+    netlist.write_text(schematic + "\n")
+    assert ngspice_run.scaled_netlist(netlist, tmp_path).read_text() == schematic + "\n"
+
+
+@pytest.mark.parametrize("line", ["Cw0 bl vss 2.0x", "Cw0 bl", "Cw0 bl vss {2f}", "Cw0 bl vss 1f 2f"])
+def test_garbled_capacitor_fails_the_scaling(tmp_path, line):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt sram_column bl vss\n{line}\n.ends\n")
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.scaled_netlist(netlist, tmp_path)
+
+
+def test_scaling_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.scaled_netlist(tmp_path / "absent.spice", tmp_path)
