@@ -14,16 +14,16 @@ rsupply supply vdd 1
 vword   word   0 {vdd}
 rword   word   wl 10
 vbit    bit    0 {vdd}
-vsag    sag    0 {vdd-dip}
+rbl     bit    bl  10
+rblb    bit    blb 10
 
-* Bitline switches
-* Each bitline reaches vdd or vdd - dip through 10 ohm, with 1 Tohm to the
-* other source. The first butterfly dips bl, the side of q, and the second
-* dips blb.
-rbl_bit   bit bl  1e12
-rbl_sag   sag bl  10
-rblb_bit  bit blb 10
-rblb_sag  sag blb 1e12
+* Bitline dip
+* A sink of dip / 10 ohm on one bitline holds it at vdd - dip behind the same
+* 10 ohm. A current source adds nothing to the matrix, so dip = 0 solves
+* exactly the circuit of bitcell_snm.sp. The first butterfly dips bl, the side
+* of q, and the second dips blb.
+isink_bl  bl  0 {dip/10}
+isink_blb blb 0 0
 
 x1 bl blb wl vdd 0 sram_bitcell
 
@@ -36,6 +36,8 @@ rforce_qb force x1.qb 1e12
 op
 let top = v(supply)
 set top = $&top
+let sink = @isink_bl[dc]
+set sink = $&sink
 set wr_singlescale
 set wr_vecnames
 shell mkdir -p high_q high_qb
@@ -49,10 +51,8 @@ dc vforce 0 $top 2m
 wrdata high_q/snm_force_qb.txt v(x1.q) v(x1.qb)
 
 * blb dipped, qb high
-alter rbl_bit  resistance = 10
-alter rbl_sag  resistance = 1e12
-alter rblb_bit resistance = 1e12
-alter rblb_sag resistance = 10
+alter isink_bl  dc = 0
+alter isink_blb dc = $sink
 alter rforce_q  resistance = 10
 alter rforce_qb resistance = 1e12
 dc vforce 0 $top 2m
