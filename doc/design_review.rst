@@ -383,3 +383,102 @@ loads. The findings and what was done with each are below.
      - The changed plan's port lists and budget table disagreed.
      - The README and the netlists give one port list.
      - none
+
+5. Findings of the review of the landed design
+----------------------------------------------
+
+The landed design of commit 5bec88a was read again (netlists, extracted
+column and benches) and the project's deck writers were run on short plans
+at the crossings of the operating range. The findings are below. The repairs
+keep every block, port and interface of the plan: the release chain of
+``sram_power_ctrl``, the length of the sense delay, the row-enable delay and
+the load enable of din_q change, and the trim table becomes one code a
+process. No plan review was run for them, because the architecture is
+unchanged. Figures are from the runs named in the last column (CI run of
+COMMIT unless another run is named), all on the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - At slow devices, 1.08 V, 85 C release came 6.99 ns to 7.04 ns after
+       wake at each of 13 clock phases, rst_core_n last, past t_wake
+       (6.75 ns); a write at an edge 6.83 ns or 7.08 ns after wake was
+       dropped whole, and wake to the first valid read took 20.10 ns.
+     - RELEASE_FIX
+     - ``macro_wake`` at every corner and both temperature ends, rows
+       release, wake_ends and wake_reads; the sweep across the clock phase
+       in ``doc/crossings.rst``
+   * - L2
+     - high
+     - The drawn column's extracted capacitors were not scaled with the
+       corner, unlike every wire estimate; scaled alike, the split of the
+       last code at slow devices, 1.08 V, 85 C was 98.4 mV.
+     - Every bench scales the extracted capacitors by the kit's cap_cpara
+       (``doc/failures.rst`` 6.1). Taps after 2, 4, 6 and 8 inverters
+       (6.2), and a four-stage row enable to win the access time back
+       (6.3). Code 3 gives SPLIT_TOP at slow devices, 1.08 V, 85 C.
+     - ``trim`` at every point, rows split, trim and trim_headroom
+       (at least 120 mV at ss_cold, both temperature ends)
+   * - L3
+     - medium
+     - pre_n coupled 0.214 fF to bl and 0.034 fF to blb, so every read of 0
+       lost about 11 mV against a read of 1.
+     - A mirrored pre_n spine, gate via and landing beside blb
+       (``doc/failures.rst`` 6.5): 0.217 fF and 0.230 fF.
+     - ``trim`` at tt, row read_asymmetry (within 2 mV); ``signoff run
+       signoff/sram_column.toml`` for DRC and LVS
+   * - L4
+     - medium
+     - vvp_droop came from the checkerboard alone; a read of 0xFFFF after
+       0x0000 at ff_hot took vvp to 95.08%.
+     - ``macro_rw`` stores 0x0000 in word 1 and 0xFFFF in word 2, so the
+       retention reads raise all 16 outputs at once.
+     - ``macro_rw`` at every corner, rows vvp_droop and vvc_droop;
+       ``tests/test_sequence.py``
+   * - L5
+     - low
+     - din_q reloaded at every edge, reads included, and its gates couple
+       into the bitlines; the trim bench only read after a write of the
+       same data, with din moving the helpful way.
+     - din_q loads only on writes (``doc/failures.rst`` 6.4). The trim
+       bench reads after a write of the inverse word to another row, with
+       din changing to the word read, and reads again.
+     - ``trim`` at every point, rows split and trim;
+       ``tests/ctrl_smoke.v``
+   * - L6
+     - medium
+     - The reset during a write wrote word 0's own data, so R1 could not
+       show; both wakes of macro_rw came in the high phase; the bitline dip
+       was largest outside the corners of its row.
+     - The interrupted write carries the inverse of word 0's data; the
+       second wake of macro_rw rises 7.5 ns after an edge, in the low phase;
+       a new row holds the predecoded lines' move after a reset behind the
+       last wordline; bitline_dip runs at every corner and both temperature
+       ends.
+     - ``macro_rw``, rows rw, retention and reset_row_margin (at least
+       100 ps); ``trim``, row bitline_dip (out of reach, below)
+   * - L7
+     - medium
+     - The table was keyed by corner and temperature, and at fast devices,
+       1.08 V, -40 C its code gave 90.5 mV.
+     - One code a process, the larger of the search's picks at 1.08 V at
+       -40 C and 85 C (README section 4). The search descends from code 3
+       and runs on down to the table's code, so the split at the table's
+       code is measured at every point.
+     - ``trim`` at every corner, both temperature ends and, for tt and
+       ff_hot, at 1.08 V: rows trim_table, trim_table_ends,
+       trim_table_low_supply and the three trim_table_split rows
+   * - L8
+     - high
+     - The CI run of 080f711 took 358 CPU minutes, so a 2-core machine
+       would need about 180 minutes.
+     - CPU_FIX
+     - README section 7; ``signoff/pending`` (ci_cpu_time)

@@ -453,3 +453,79 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    (462.8 nA of 500) and rail droop (95.4% against 95%); it is listed in
    ``signoff/pending`` (crossings) and ``doc/crossings.rst``.
 
+
+6. Range repairs
+----------------
+
+The entries below come from the trim bench (``signoff sim
+signoff/sram16x16.toml trim --corner C --at vdd=V --at temp=T``) on the
+extracted column, at the points named, with the netlists of the commit
+named in each.
+
+6.1 Drawn wiring held at its typical value at every corner
+   The benches scaled every wire estimate (the kit's cparasitic) and the
+   load columns' copied wiring with the corner's capacitor scale, 1.1 at
+   ss_cold, but included signoff's extraction of the drawn column as it
+   comes, at one value for every corner. About 23 fF of each bitline's
+   35 fF is drawn wiring. Scaled alike, the split of the longest code at
+   slow devices, 1.08 V, 85 C falls from 106.1 mV to 98.4 mV, below the
+   specification's 100 mV, with no longer code to take.
+
+   Fix: every bench that includes the column (``trim``, ``macro_rw``,
+   ``macro_wake``, ``macro_power``, ``macro_leakage``, ``sa_offset``)
+   includes a copy whose capacitors are multiplied by the kit's own
+   parameter cap_cpara (``scaled_netlist`` in ``benches/ngspice_run.py``),
+   so the drawn and the estimated wiring follow the same corner.
+
+6.2 Trim range short of the slow corner
+   With the drawn wiring scaled (6.1) the last code (six stages) was short
+   at slow devices, 1.08 V, 85 C. The taps now follow 2, 4, 6 and 8
+   inverters of the same chain; the tap after none gave a split of
+   -4.9 mV to -0.5 mV at every corner (CI run of 080f711) and served no
+   part. At ss_cold, 85 C
+   (commit 7192718, old precharge routing) code 3 gives 166.0 mV, 66 mV
+   past the specification, and code 2 111.4 mV; each tap node now drives
+   the next stage as well as its pass gate, so a step is slower than
+   before. Access at ss_cold, 85 C grew from 3.19 ns to 3.25 ns at code 2
+   and to 3.31 ns at code 3, which would take the wake figure there past
+   20 ns (see 6.3).
+
+6.3 Access time spent in the row-enable delay
+   The row enable was delayed by six stages of long-gate inverters past the
+   registered address, and the row-enable margin was 418.8 ps at ff_hot
+   against the 100 ps of its row (CI run of 080f711). The sense delay is
+   launched from the same node, so the split does not depend on that
+   delay, while the access time and the wake figure (t_wake, one period
+   and the access) do. Four stages are kept: access at ss_cold, 85 C fell
+   from 3.31 ns to 3.13 ns at code 3 with the same split (166.2 mV against
+   166.0 mV).
+
+6.4 din_q reloaded on reads
+   The data register loaded din at every edge, reads included, and the
+   write driver's data gates couple 0.36 fF into each bitline (bl to d_n,
+   blb to d in the extracted column). A read of 0 while din fell from 1 to
+   0 lost 1.3 mV to 2.0 mV at tt. The trim bench read only after a write of
+   the same word, with din moving the helpful way, so it never saw this.
+
+   Fix: din_q loads only on a write (ce and we high), so d and d_n hold
+   still during every read. The trim bench now reads each word after a
+   write of the inverse word to row 1 and with din changing to the word
+   read in the setup of the read, and then reads it again; the split is
+   the least of the four reads of a code.
+
+6.5 Precharge coupled to one bitline
+   The drawn column coupled pre_n 0.214 fF to bl and 0.034 fF to blb,
+   because the pre_n spine, gate via and Metal2 landing were drawn only
+   beside bl. The release of precharge kicked bl up, and every read of 0
+   lost about 11 mV against a read of 1 (trim, tt, code 3: 149.4 mV
+   against 138.5 mV). A first mirrored landing beside blb, level with the
+   equaliser's bl contact row, sat between two blb contact rows and
+   coupled 15% more to blb (0.269 fF against 0.229 fF).
+
+   Fix: a second spine, gate via and landing at x = +0.76 um, with the blb
+   via between the two precharge fingers, so each via faces one contact row
+   of its own bitline. The couplings are 0.217 fF and 0.230 fF, and the
+   code 3 splits at tt 143.2 mV reading 1 and 144.2 mV reading 0
+   (``signoff run signoff/sram_column.toml``: DRC clean, LVS match, area
+   unchanged at 466.4 um2). The row read_asymmetry now holds the difference
+   within 2 mV at tt.

@@ -33,8 +33,10 @@ and discharged in power-down.
 A read wordline closes once the sense amplifiers have fired, so a read moves
 the bitlines only by the split and the few gate delays of the close. A write
 keeps its wordline for the whole high phase. The sense enable is launched with
-the row enable and fires through a chain of inverter pairs with taps after 0,
-2, 4 and 6 stages, which the static pins trim1 and trim0 select.
+the row enable and fires through a chain of inverter pairs with taps after 2,
+4, 6 and 8 stages, which the static pins trim1 and trim0 select. The data
+register din_q loads only on a write, so the write drivers hold still during
+a read.
 
 ## 2. Results
 
@@ -195,7 +197,9 @@ Set-up on a fresh machine, then the build:
     make all
 
 The main job, the trim search and read access of the far row at the typical
-corner, prints the chosen code, split and access time in a few minutes:
+corner, prints the chosen code, split and access time in about a quarter of
+an hour. It exits 0 when the simulation ran, and non-zero when it failed or
+left no figures; whether the figures meet their rows is for `make check`:
 
     make read-path
 
