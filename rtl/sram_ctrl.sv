@@ -41,14 +41,16 @@ module sram_ctrl (
     assign rd_go  = read_clk & qual;
 
     // Address and data registers
-    // din_q loads only for a write, because its write-driver gates couple
-    // into the bitlines and would move them during a read.
+    // din_q is clocked by the write gate, so it loads only for a write and the
+    // write-driver gates, which couple into the bitlines, hold still during a
+    // read. A load enable would put 16 multiplexers on vvc that switch with
+    // din at every falling edge.
     always_ff @(posedge clk or negedge rst_data_n)
         if (!rst_data_n) addr_q <= '0;
         else             addr_q <= addr;
 
-    always_ff @(posedge clk or negedge rst_data_n)
-        if (!rst_data_n)   din_q <= '0;
-        else if (ce && we) din_q <= din;
+    always_ff @(posedge write_clk or negedge rst_data_n)
+        if (!rst_data_n) din_q <= '0;
+        else             din_q <= din;
 
 endmodule

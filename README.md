@@ -147,41 +147,28 @@ access about 0.17 ns late and is otherwise whole.
 ## 4. Trim
 
 The sense-enable delay is set by the static pins trim1 and trim0 (code 0 to
-3), which select the tap after 0, 2, 4 or 6 inverter stages. At each corner
-the trim bench writes and reads a 1 and a 0 in the far row at every code,
-each word read twice, and picks the smallest code whose least split of the
-four reads reaches 100 mV; the access time is that of the slower of the two
-reads that move dout. The offset is measured without trim. The table below
-gives the code that the search picked at each corner and temperature, and the
-split and access time at that code. The figures come from
-`signoff sim signoff/sram16x16.toml trim` on the extracted column with the
-netlists and benches of commit 080f711, whose CI run gave the same figures (trim deck with the trapezoidal rule at
-`reltol = 1e-5`, `doc/solver.rst`; its 15 load columns carry the wiring that
-the column's netlist holds). `benches/trim_codes.csv` holds the same codes for
-the benches, and the rows trim_table and trim_table_ends fail where the
-search picks another.
+3), which select the tap after 2, 4, 6 or 8 inverter stages. A part takes one
+code for its whole range of supply and temperature.
 
-| Corner | Temperature | Code | Split at code 1 | Split at code 2 | Split at code 3 | Split at the code | Access |
-|---|---|---|---|---|---|---|---|
-| tt | 25 C | 3 | 19.5 mV | 79.9 mV | 138.5 mV | 138.5 mV | 1.976 ns |
-| tt | -40 C | 3 | 19.6 mV | 82.7 mV | 144.8 mV | 144.8 mV | 1.905 ns |
-| tt | 85 C | 3 | 21.1 mV | 79.5 mV | 136.3 mV | 136.3 mV | 2.043 ns |
-| ss_cold | -40 C | 3 | 7.5 mV | 55.7 mV | 109.3 mV | 109.3 mV | 3.101 ns |
-| ss_cold | 85 C | 3 | 10.2 mV | 56.9 mV | 106.1 mV | 106.1 mV | 3.193 ns |
-| ff_hot | 85 C | 3 | 30.6 mV | 97.4 mV | 159.8 mV | 159.8 mV | 1.430 ns |
-| ff_hot | -40 C | 2 | 29.2 mV | 102.3 mV | 169.7 mV | 102.3 mV | 1.261 ns |
-| sf_cold | -40 C | 3 | 11.7 mV | 65.6 mV | 121.3 mV | 121.3 mV | 2.436 ns |
-| sf_cold | 85 C | 3 | 12.8 mV | 61.6 mV | 112.8 mV | 112.8 mV | 2.500 ns |
-| fs_hot | 85 C | 3 | 22.8 mV | 81.9 mV | 138.1 mV | 138.1 mV | 2.558 ns |
-| fs_hot | -40 C | 3 | 20.8 mV | 85.7 mV | 147.9 mV | 147.9 mV | 2.478 ns |
+The trim procedure runs the trim search on the part at 1.08 V at -40 C and at
+85 C and takes the larger of the two codes. The search runs the codes from 3
+down, each in its own simulation of the far-row read path, and stops at the
+first code whose split is below 100 mV; the code above it is its pick. At
+each code the far row is read as 1 and as 0, each read after a write of the
+inverse word to row 1 with din changing to the word read, and read once more;
+the split of a code is the least of its four reads, and its access time the
+slower of the two reads that move dout. Offset is measured without trim.
 
-One tap step is an inverter pair, about 60 ps at tt. On the drawn bitline
-(about 23 fF of wiring a side, `doc/failures.rst` 5.11) a step is 50 mV to
-70 mV of split. Code 2 clears 100 mV by 2.3 mV at ff_hot, -40 C, and code 3
-by 6.1 mV at ss_cold, 85 C. At ff_hot, 85 C code 2 gives 97.4 mV on the
-second read of a word and the search takes code 3 (`doc/failures.rst` 5.13).
-Code 0 gives a split of -4.9 mV to -0.5 mV: the sense amplifier fires before the
-cell has moved the bitline.
+`benches/trim_codes.csv` holds the procedure's code for each process, and
+the benches run at it. Every point at which the trim bench runs judges the
+table: the table's code must not be below the search's pick there (rows
+trim_table, trim_table_ends, trim_table_low_supply), and its split must reach
+100 mV (the three trim_table_split rows). The table below gives, for each
+point of the CI run of COMMIT, the search's pick, the split at each code that
+ran, and the split and access time at the table's code. The figures come
+from the extracted column.
+
+TRIM_TABLE
 
 ## 5. Getting started
 
