@@ -274,6 +274,12 @@ def figures(bench, table, vdd):
             "vvp_min_pct": lowest_rail_pct(table, plan, "xdut.vvp", vdd),
             "vvc_min_pct": lowest_rail_pct(table, plan, "xdut.vvc", vdd),
         }
+    if bench == "macro_wake":
+        return {
+            "errors": read_errors(table, plan, "errors", vdd),
+            "release_ns": release_ns(table, plan, vdd),
+            "wake_ns": wake_ns(table, plan, vdd),
+        }
     if bench == "macro_power":
         reads = read_errors(table, plan, "power", vdd)
         start, stop = plan.edge(2) * NS, plan.edge(len(plan.cycles) - 1) * NS

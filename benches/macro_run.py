@@ -24,8 +24,9 @@ import trim_table  # noqa: E402
 
 
 # Solver settings of each bench (doc/solver.rst records the comparison)
-OPTIONS = {"macro_rw": "klu method=trap", "macro_power": "klu method=trap", "macro_leakage": "klu"}
-MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55}
+OPTIONS = {"macro_rw": "klu method=trap", "macro_power": "klu method=trap", "macro_leakage": "klu",
+           "macro_wake": "klu method=trap"}
+MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55, "macro_wake": 55}
 
 
 def includes(header, netlist):
@@ -46,7 +47,7 @@ def main(argv):
         deck = stimulus.deck(plan, code, includes(header, netlist), OPTIONS[bench], joiner)
         ngspice_run.run(deck, folder, bench, minutes=MINUTES[bench])
         results = macro_post.figures(bench, macro_post.read_table(Path(folder) / f"{bench}.dat"), vdd)
-    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError) as error:
+    except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError, ValueError) as error:
         raise SystemExit(f"macro_run.py: error: {error}") from None
     print(f"trim_code = {code}")
     for name, value in results.items():

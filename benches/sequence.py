@@ -9,11 +9,14 @@ read the word that dout must show 0.5 ns before the next rising edge.
 """
 
 import dataclasses
+import os
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 POWER_DOWN_CYCLES = 100
-WAKE_TO_ACCESS_NS = 6.75
+WAKE_TO_ACCESS_NS = 6.25
+LOW_PHASE_LEAD_NS = 2.5
+WAKE_LEAD_VARIABLE = "SRAM_WAKE_LEAD_NS"
 
 
 @dataclasses.dataclass
@@ -155,4 +158,46 @@ def macro_leakage():
     return plan
 
 
-PLANS = {"macro_rw": macro_rw, "macro_power": macro_power, "macro_leakage": macro_leakage}
+def wake_leads():
+    """Leads of the two wakes ahead of the next edge, both set by SRAM_WAKE_LEAD_NS where it is set."""
+    text = os.environ.get(WAKE_LEAD_VARIABLE)
+    if text is None:
+        return WAKE_TO_ACCESS_NS, LOW_PHASE_LEAD_NS
+    try:
+        lead = float(text)
+    except ValueError:
+        raise ValueError(f"{WAKE_LEAD_VARIABLE} is not a number of ns: {text!r}") from None
+    if not 0 < lead < WAKE_TO_ACCESS_NS + PERIOD_NS:
+        raise ValueError(f"{WAKE_LEAD_VARIABLE} = {lead} ns lies outside (0, {WAKE_TO_ACCESS_NS + PERIOD_NS}) ns")
+    return lead, lead
+
+
+def macro_wake():
+    """Two wakes from 1 us of power-down, each followed at once by accesses.
+
+    The first wake rises WAKE_TO_ACCESS_NS ahead of the edge that writes the
+    inverse of word 3 (0x5555), which is read back at the next edge, followed
+    by word 6 as stored. Word 6 holds the same word, so where the write is
+    lost, its read still moves dout and can be timed. The second wake rises in
+    the low phase of the clock, 7.5 ns after an edge, so its first access, a
+    read of word 3, comes at the second edge after it. Word 9 is then
+    overwritten with its inverse and read back, with word 1 as stored.
+    """
+    first, second = wake_leads()
+    words = [checkerboard(a) for a in range(16)]
+    plan = Plan("macro_wake", [Cycle()])
+    power_down(plan, first)
+    words[3] ^= 0xFFFF
+    plan.cycles += writes([words[3]], "", [3])
+    plan.cycles += reads([words[3], words[6]], "errors", [3, 6])
+    power_down(plan, second)
+    plan.cycles += reads([words[3]], "errors", [3])
+    words[9] ^= 0xFFFF
+    plan.cycles += writes([words[9]], "", [9])
+    plan.cycles += reads([words[9], words[1]], "errors", [9, 1])
+    plan.cycles.append(Cycle())
+    plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
+    return plan
+
+
+PLANS = {"macro_rw": macro_rw, "macro_power": macro_power, "macro_leakage": macro_leakage, "macro_wake": macro_wake}

@@ -14,6 +14,7 @@ TITLES = {
     "macro_rw": "whole macro on transistors: read, write, retention and wake-up at 100 MHz",
     "macro_power": "whole macro on transistors: active power, alternating write and read at 100 MHz",
     "macro_leakage": "whole macro on transistors: power-down leakage with the checkerboard stored",
+    "macro_wake": "whole macro on transistors: accesses at the first edges after wake-up",
 }
 
 
@@ -80,6 +81,8 @@ def saved(name):
         nodes += ["xdut.rst_data_n", "xdut.hold", "xdut.clamp_on"]
         nodes += ["xdut.row_en_n", "xdut.pre_n", *(f"xdut.wl{r}" for r in range(16))]
         nodes += [f"xdut.xrows.xdecoder.p{k}_{half}_n" for half in ("low", "high") for k in range(4)]
+    if name == "macro_wake":
+        nodes += ["xdut.rst_data_n", "xdut.hold", "xdut.clamp_on"]
     currents = ["i(vsupply)", "i(vsupply_l)"] if name in ("macro_power", "macro_leakage") else []
     return [f"v({node})" for node in nodes] + currents
 
