@@ -37,6 +37,7 @@ build/netlist/%.spice: xschem/%.sch
 -include make/ctrl.mk
 -include make/layout.mk
 -include make/rules.mk
+-include make/wake.mk
 
 # -----------------------------------------------------------------------------
 # Figures while designing

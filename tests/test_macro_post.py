@@ -284,3 +284,84 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(macro_post.MeasureError):
         macro_post.read_table(tmp_path / "absent.dat")
+
+
+# -----------------------------------------------------------------------------
+# Wake bench
+# -----------------------------------------------------------------------------
+def wake_bench_table(plan, release_ns, read_ns, flips=()):
+    """The wake plan with each wake's release signals release_ns[k] and its reads' data read_ns[k] late."""
+    times = numpy.arange(plan.wake_falls[0] - 5, plan.stop_ns + STEP_NS / 2, STEP_NS) * NS
+    table = {"time": times}
+    wake = [(fall, 0) for fall in plan.wake_falls] + [(rise, VDD) for rise in plan.wake_rises]
+    table["v(wake)"] = steps(times, VDD, wake)
+    for node, rising in macro_post.RELEASE_SIGNALS:
+        on, off = (VDD, 0) if rising else (0, VDD)
+        changes = [(fall + 0.1, off) for fall in plan.wake_falls]
+        changes += [(rise + delay, on) for rise, delay in zip(plan.wake_rises, release_ns)]
+        table[f"v({node})"] = steps(times, on, changes)
+    for bit in range(16):
+        changes = [(fall + 0.1, 0) for fall in plan.wake_falls]
+        for index, cycle in enumerate(plan.cycles):
+            if cycle.expect is None:
+                continue
+            wake_index = sum(plan.edge(index) > rise for rise in plan.wake_rises) - 1
+            level = (cycle.expect >> bit) & 1 ^ ((index, bit) in flips)
+            changes.append((plan.edge(index) + read_ns[wake_index], VDD * level))
+        table[f"v(dout{bit})"] = steps(times, 0, changes)
+    return table
+
+
+def wake_bench_plan(monkeypatch):
+    monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
+    return sequence.macro_wake()
+
+
+def first_read_after(plan, rise):
+    return next(index for index, cycle in enumerate(plan.cycles) if plan.edge(index) > rise and cycle.expect is not None)
+
+
+def test_wake_bench_known_answer(monkeypatch):
+    plan = wake_bench_plan(monkeypatch)
+    figures = macro_post.figures("macro_wake", wake_bench_table(plan, (4.0, 3.0), (2.0, 1.0)), VDD)
+    # first wake: write at t_wake, its read one period later, data 2 ns into it
+    first = sequence.WAKE_TO_ACCESS_NS + sequence.PERIOD_NS + 2.0
+    assert figures["wake_ns"] == pytest.approx(first, abs=0.03)
+    assert figures["release_ns"] == pytest.approx(4.0, abs=0.03)
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("release, read, worst_release, worst_wake", [
+    ((4.0, 5.0), (1.0, 6.0), 5.0, sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS + 6.0),
+    ((5.0, 4.0), (6.0, 1.0), 5.0, sequence.WAKE_TO_ACCESS_NS + sequence.PERIOD_NS + 6.0)])
+def test_wake_bench_takes_the_worse_wake_in_either_order(monkeypatch, release, read, worst_release, worst_wake):
+    plan = wake_bench_plan(monkeypatch)
+    figures = macro_post.figures("macro_wake", wake_bench_table(plan, release, read), VDD)
+    assert figures["release_ns"] == pytest.approx(worst_release, abs=0.03)
+    assert figures["wake_ns"] == pytest.approx(worst_wake, abs=0.03)
+
+
+def test_wake_bench_counts_wrong_bits_and_times_the_next_good_read(monkeypatch):
+    plan = wake_bench_plan(monkeypatch)
+    lost = first_read_after(plan, plan.wake_rises[0])
+    flips = {(lost, bit) for bit in range(16)}
+    figures = macro_post.figures("macro_wake", wake_bench_table(plan, (4.0, 3.0), (2.0, 1.0), flips), VDD)
+    assert figures["errors"] == 16
+    assert figures["wake_ns"] == pytest.approx(sequence.WAKE_TO_ACCESS_NS + 2 * sequence.PERIOD_NS + 2.0, abs=0.03)
+
+
+@pytest.mark.parametrize("node", ["v(xdut.hold)", "v(dout7)", "v(wake)"])
+def test_wake_bench_without_a_column_fails(monkeypatch, node):
+    plan = wake_bench_plan(monkeypatch)
+    table = wake_bench_table(plan, (4.0, 3.0), (2.0, 1.0))
+    del table[node]
+    with pytest.raises(macro_post.MeasureError):
+        macro_post.figures("macro_wake", table, VDD)
+
+
+def test_wake_bench_with_a_short_record_counts_the_reads_past_it(monkeypatch):
+    plan = wake_bench_plan(monkeypatch)
+    table = wake_bench_table(plan, (4.0, 3.0), (2.0, 1.0))
+    keep = table["time"] < (plan.edge(len(plan.cycles) - 1) - 1) * NS
+    table = {name: values[keep] for name, values in table.items()}
+    assert macro_post.figures("macro_wake", table, VDD)["errors"] == 16

@@ -27,7 +27,7 @@ def memory_model(plan, row=lambda address: address):
     return wrong
 
 
-@pytest.mark.parametrize("name", ["macro_rw", "macro_power"])
+@pytest.mark.parametrize("name", ["macro_rw", "macro_power", "macro_wake"])
 def test_every_read_expects_the_word_last_written_there(name):
     assert memory_model(sequence.PLANS[name]()) == []
 
@@ -72,6 +72,51 @@ def test_wakes_meet_the_first_access_rule_at_both_ends():
     assert (round(sequence.WAKE_TO_ACCESS_NS + sequence.PERIOD_NS - 0.1, 6), 0) in leads
 
 
+def wake_accesses(plan):
+    """For each wake: its lead to the first access, and the first three accesses as (we, addr)."""
+    found = []
+    for rise in plan.wake_rises:
+        index = first_access_after(plan, rise)
+        following = [i for i in range(index, len(plan.cycles)) if plan.cycles[i].ce and plan.cycles[i].clock][:3]
+        found.append((round(plan.edge(index) - rise, 6), [(plan.cycles[i].we, plan.cycles[i].addr) for i in following]))
+    return found
+
+
+def test_wake_plan_writes_at_exactly_t_wake_and_reads_at_the_first_edge_after_a_low_phase_wake(monkeypatch):
+    monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
+    plan = sequence.macro_wake()
+    first, second = wake_accesses(plan)
+    assert first == (sequence.WAKE_TO_ACCESS_NS, [(1, 3), (0, 3), (0, 6)])
+    assert second == (sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS, [(0, 3), (1, 9), (0, 9)])
+    assert (plan.wake_rises[1] - sequence.FIRST_EDGE_NS) % sequence.PERIOD_NS == pytest.approx(7.5)
+    write = plan.cycles[first_access_after(plan, plan.wake_rises[0])]
+    assert write.din != sequence.checkerboard(3)
+
+
+def test_wake_plan_holds_1_us_of_power_down_before_each_wake(monkeypatch):
+    monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
+    plan = sequence.macro_wake()
+    lengths = [rise - fall for fall, rise in zip(plan.wake_falls, plan.wake_rises)]
+    assert lengths == pytest.approx([1000 - 2 + 10 - sequence.WAKE_TO_ACCESS_NS, 1000 - 2 + 10 - sequence.LOW_PHASE_LEAD_NS])
+    assert plan.stop_ns > plan.edge(len(plan.cycles) - 2) + sequence.PERIOD_NS
+
+
+@pytest.mark.parametrize("lead, first", [(3.0, 13.0), (7.0, 7.0), (10.0, 10.0)])
+def test_wake_lead_from_the_environment_moves_both_wakes(monkeypatch, lead, first):
+    monkeypatch.setenv(sequence.WAKE_LEAD_VARIABLE, str(lead))
+    plan = sequence.macro_wake()
+    assert [found[0] for found in wake_accesses(plan)] == [first, first]
+    assert [round(sequence.FIRST_EDGE_NS - rise, 6) % sequence.PERIOD_NS for rise in plan.wake_rises] == [lead % 10] * 2
+    assert memory_model(plan) == []
+
+
+@pytest.mark.parametrize("text", ["", "six", "0", "-1", "40"])
+def test_garbled_wake_lead_fails(monkeypatch, text):
+    monkeypatch.setenv(sequence.WAKE_LEAD_VARIABLE, text)
+    with pytest.raises(ValueError):
+        sequence.macro_wake()
+
+
 @pytest.mark.parametrize("code", [1, 2])
 def test_deck_sets_the_trim_pins_to_the_code(code):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -82,9 +127,17 @@ def test_deck_sets_the_trim_pins_to_the_code(code):
     assert '.include "header.spice"' in text and ".options klu" in text
 
 
-@pytest.mark.parametrize("name, step", [("macro_rw", "1n"), ("macro_leakage", "5n")])
+@pytest.mark.parametrize("name, step", [("macro_rw", "1n"), ("macro_leakage", "5n"), ("macro_wake", "1n")])
 def test_deck_runs_the_plans_largest_step(name, step):
     import stimulus
     text = stimulus.deck(sequence.PLANS[name](), 3, ["header.spice"], "klu")
     stop = sequence.PLANS[name]().stop_ns
     assert f"tran 20p {stop:g}n 0 {step} uic" in text.splitlines()
+
+
+def test_wake_deck_saves_the_release_signals():
+    import stimulus
+    text = stimulus.deck(sequence.macro_wake(), 3, ["header.spice"], "klu")
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    for node in ("wake", "xdut.rst_core_n", "xdut.rst_data_n", "xdut.hold", "xdut.clamp_on", "dout0", "dout15"):
+        assert f"v({node})" in saved.split()
