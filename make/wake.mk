@@ -15,7 +15,7 @@ wake-sweep: $(WAKE_SWEEP_LEADS:%=$(WAKE_SWEEP)/lead_%.log)
 	  log=$(WAKE_SWEEP)/lead_$$lead.log; \
 	  first=$$(python3 -c "import sys; sys.path.insert(0, 'benches'); import sequence; \
 	    t = sequence.WAKE_TO_ACCESS_NS; print($$lead if $$lead >= t else $$lead + sequence.PERIOD_NS)"); \
-	  figure() { sed -n "s/.*\b$$1 = \([-0-9.e+]*\).*/\1/p" $$log | tail -1; }; \
+	  figure() { sed -n "s/.*[ ,]$$1=\([-0-9.e+]*\).*/\1/p" $$log | tail -1; }; \
 	  printf '%-8s %-12s %-10s %-8s %s\n' $$lead $$first "$$(figure release_ns)" "$$(figure wake_ns)" "$$(figure errors)"; \
 	done >> $(WAKE_SWEEP)/table.txt
 	@cat $(WAKE_SWEEP)/table.txt
