@@ -507,8 +507,12 @@ named in each.
    0 lost 1.3 mV to 2.0 mV at tt. The trim bench read only after a write of
    the same word, with din moving the helpful way, so it never saw this.
 
-   Fix: din_q loads only on a write (ce and we high), so d and d_n hold
-   still during every read. The trim bench now reads each word after a
+   Fix: din_q is clocked by the write gate's clock, so it loads only on a
+   write and d and d_n hold still during every read. A load enable was
+   tried first: 16 multiplexers on vvc followed din at every falling edge,
+   and ``macro_rw`` at ff_hot (commit 7192718, extracted column) gave
+   vvc_droop 93.8% where din fell from 0xFFFF to 0x0000 after the write of
+   word 2, against 95% (96.0% in the CI run of 080f711). The trim bench now reads each word after a
    write of the inverse word to row 1 and with din changing to the word
    read in the setup of the read, and then reads it again; the split is
    the least of the four reads of a code.

@@ -293,3 +293,13 @@ with the leakage the same to 0.1 pA (462.83 nA; extracted column, run with
 ngspice by hand, netlists of d76ce2b). The same step in
 ``macro_rw`` stopped at ss_cold with 'timestep too small' on vdd at the
 entry of the second power-down, so ``macro_rw`` keeps 1 ns.
+
+2.5 Largest step of the wake bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``macro_wake`` spends about two thirds of its timepoints in its two
+microseconds of power-down. A largest step of 5 ns and of 2 ns was tried on
+it at ss_cold, -40 C (extracted column, run with ``signoff sim`` outside CI,
+netlists of the wake bench's first commit); both stopped with 'timestep too
+small' 1.153 us into the deck, early in its second power-down. The bench
+keeps 1 ns.
