@@ -109,11 +109,10 @@ def macro_rw():
     again after it), so a reset that opened row 0 with the write's bitlines
     would show, and of a read (word 5, read again after it); every other
     word is read later, so a change to it shows. These words are then read
-    back after 1 us of power-down and count for both groups. The first wake
-    rises exactly WAKE_TO_ACCESS_NS ahead of an edge that writes word 3. The
-    second power-down is entered during a read (word 5) and its wake rises
-    in the low phase of the clock, so its first access, a read, comes at the
-    edge after next; words 0 and 5 are read after it.
+    back after 1 us of power-down and count for both groups. The wake rises
+    exactly WAKE_TO_ACCESS_NS ahead of an edge that writes word 3. A wake in
+    the low phase and a power-down entered during a read are macro_wake's,
+    which runs at both temperature ends of every corner.
     """
     board = [checkerboard(a) for a in range(16)]
     stored = [checkerboard(a, inverse=True) for a in range(16)]
@@ -132,8 +131,6 @@ def macro_rw():
     words[3] = board[3]
     plan.cycles += writes([words[3]], "", [3])
     plan.cycles += reads(words, "errors retention")
-    power_down(plan, LOW_PHASE_LEAD_NS, during_read=5)
-    plan.cycles += reads([words[0], words[5]], "retention", [0, 5])
     plan.cycles.append(Cycle())
     plan.stop_ns = plan.edge(len(plan.cycles) - 1) + 1.0
     return plan
@@ -183,10 +180,11 @@ def macro_wake():
     The first wake rises WAKE_TO_ACCESS_NS ahead of the edge that writes the
     inverse of word 3 (0x5555), which is read back at the next edge, followed
     by word 6 as stored. Word 6 holds the same word, so where the write is
-    lost, its read still moves dout and can be timed. The second wake rises in
-    the low phase of the clock, 7.5 ns after an edge, so its first access, a
-    read of word 3, comes at the second edge after it. Word 9 is then
-    overwritten with its inverse and read back, with word 1 as stored.
+    lost, its read still moves dout and can be timed. The second power-down
+    is entered 2 ns into a read of word 5, and its wake rises in the low
+    phase of the clock, 7.5 ns after an edge, so its first access, a read of
+    word 5, comes at the second edge after it. Word 9 is then overwritten
+    with its inverse and read back, with word 1 as stored.
     """
     first, second = wake_leads()
     words = [checkerboard(a) for a in range(16)]
@@ -195,8 +193,8 @@ def macro_wake():
     words[3] ^= 0xFFFF
     plan.cycles += writes([words[3]], "", [3])
     plan.cycles += reads([words[3], words[6]], "errors", [3, 6])
-    power_down(plan, second)
-    plan.cycles += reads([words[3]], "errors", [3])
+    power_down(plan, second, during_read=5)
+    plan.cycles += reads([words[5]], "errors", [5])
     words[9] ^= 0xFFFF
     plan.cycles += writes([words[9]], "", [9])
     plan.cycles += reads([words[9], words[1]], "errors", [9, 1])

@@ -60,23 +60,31 @@ def first_access_after(plan, rise):
                 if plan.edge(index) > rise and cycle.ce and cycle.clock)
 
 
-def test_wakes_meet_the_first_access_rule_at_both_ends():
-    plan = sequence.macro_rw()
-    leads = []
+@pytest.mark.parametrize("name", ["macro_rw", "macro_wake"])
+def test_wakes_meet_the_first_access_rule(name, monkeypatch):
+    monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
+    plan = sequence.PLANS[name]()
     for rise in plan.wake_rises:
         index = first_access_after(plan, rise)
-        leads.append((round(plan.edge(index) - rise, 6), plan.cycles[index].we))
+        assert plan.edge(index) - rise >= sequence.WAKE_TO_ACCESS_NS - 1e-9
         early = [i for i, c in enumerate(plan.cycles) if rise < plan.edge(i) < plan.edge(index) and c.ce]
         assert early == []
-    assert (sequence.WAKE_TO_ACCESS_NS, 1) in leads
-    assert (round(sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS, 6), 0) in leads
 
 
-def test_one_wake_of_the_rw_plan_rises_in_the_low_phase():
+def test_rw_plan_writes_at_exactly_t_wake():
     plan = sequence.macro_rw()
+    index = first_access_after(plan, plan.wake_rises[0])
+    assert (round(plan.edge(index) - plan.wake_rises[0], 6), plan.cycles[index].we) == (sequence.WAKE_TO_ACCESS_NS, 1)
+
+
+def test_wake_plan_wakes_in_both_phases_and_enters_a_power_down_during_a_read(monkeypatch):
+    monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
+    plan = sequence.macro_wake()
     phases = [(rise - sequence.FIRST_EDGE_NS) % sequence.PERIOD_NS for rise in plan.wake_rises]
     assert any(phase > sequence.PERIOD_NS / 2 for phase in phases)
     assert any(phase < sequence.PERIOD_NS / 2 for phase in phases)
+    entries = [plan.cycles[round((fall - 2.0 - sequence.FIRST_EDGE_NS) / sequence.PERIOD_NS)] for fall in plan.wake_falls]
+    assert any(cycle.ce and not cycle.we and cycle.interrupted for cycle in entries)
 
 
 def test_rw_plan_raises_every_output_after_a_read_of_zero():
@@ -114,7 +122,7 @@ def test_wake_plan_writes_at_exactly_t_wake_and_reads_at_the_first_edge_after_a_
     plan = sequence.macro_wake()
     first, second = wake_accesses(plan)
     assert first == (sequence.WAKE_TO_ACCESS_NS, [(1, 3), (0, 3), (0, 6)])
-    assert second == (sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS, [(0, 3), (1, 9), (0, 9)])
+    assert second == (sequence.LOW_PHASE_LEAD_NS + sequence.PERIOD_NS, [(0, 5), (1, 9), (0, 9)])
     assert (plan.wake_rises[1] - sequence.FIRST_EDGE_NS) % sequence.PERIOD_NS == pytest.approx(7.5)
     write = plan.cycles[first_access_after(plan, plan.wake_rises[0])]
     assert write.din != sequence.checkerboard(3)
