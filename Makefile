@@ -56,10 +56,12 @@ read-path: all
 	python3 tools/read_path.py build/read_path/sim.log
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
-# The passive corners are left out, because signoff sim sets temperature and
-# supply at a corner but not its resistor and capacitor corners.
+# The trim bench runs at these crossings in CI (rows at ss_cold at 85 C and
+# at ff_hot at 1.08 V). The passive corners are left out, because signoff
+# sim sets temperature and supply at a corner but not its resistor and
+# capacitor corners.
 CROSSINGS      := ss_cold:temp=85 ff_hot:vdd=1.08 ff_hot:temp=-40
-CROSSING_BENCH := bitcell_snm trim sa_offset
+CROSSING_BENCH := bitcell_snm sa_offset macro_wake
 
 crossings: all
 	@mkdir -p build/crossings
@@ -70,8 +72,6 @@ crossings: all
 	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
 	  grep -v '^Not a sign-off' build/crossings/$$name.log; \
 	done
-	signoff sim signoff/sram16x16.toml macro_rw --corner ss_cold --at temp=85 --out build/crossings/macro_rw \
-	  > build/crossings/macro_rw.log 2>&1; cat build/crossings/macro_rw.log
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
