@@ -313,6 +313,23 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    (``bitline_dip``), which is pending with these records. The cell held its
    word in every read of these runs and of ``macro_rw``.
 
+   What the dip costs the open cell was measured with ``bitcell_dip``, the
+   read butterfly of the schematic bitcell with the bitline on the high
+   node's side held below vdd (``signoff sim signoff/sram16x16.toml
+   bitcell_dip --corner C --at temp=T --at dip=D``, the other bitline at vdd,
+   a static and pessimistic view). Held 325 mV low, the largest dip
+   measured, the read SNM falls by at most 0.44 mV at the five corners at
+   both temperature ends (161.91 mV to 161.47 mV at fs_hot, 85 C), and the
+   least of 100 fixed-seed samples by 0.26 mV (105.56 mV to 105.30 mV at
+   fs_hot, 85 C; 165.40 mV unchanged at tt). The margin starts to fall only
+   past 400 mV (149.2 mV at 450 mV and 124.9 mV at 500 mV at fs_hot, 85 C).
+   With dip 0 the deck gives the bitcell_snm figure exactly. In the trim
+   deck at fs_hot, 85 C (netlists of 5bec88a) the open cell's high node
+   stayed at 1.072 V or above while the wordline was fully open and fell
+   to 1.050 V for about 0.4 ns as the wordline closed, and its low node
+   peaked at 106 mV. The row stays unmet with these records
+   (``out_of_reach`` in ``signoff/sram16x16.toml``).
+
 5.5 Precharge margin measured after the falling edge only
    The wordline-to-precharge figure looked for the wordline's fall after the
    falling clock edge, but a read wordline now closes once sae has fired, well
@@ -435,10 +452,11 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    and temperature, and the corner ff_hot holds 1.32 V only, so a fast chip
    at low supply falls between its entries.
 
-   Fix: none yet. A code per process that holds over the whole temperature
-   and supply range (code 3 for fast devices) would close it, with rows that
-   judge that the table's code reaches 100 mV; it is listed in
-   ``signoff/pending`` (crossings).
+   Fix: the table gives one code a process, the larger of the search's
+   picks at 1.08 V at -40 C and 85 C, and every point of the trim bench,
+   ff_hot and tt at 1.08 V among them, judges that the table's code is not
+   below the pick and reaches 100 mV (6.2, rows trim_table_low_supply and
+   trim_table_split_low_supply).
 
 5.15 Release past t_wake at slow devices, 85 C
    ``macro_rw`` at slow devices, 1.08 V, 85 C (a crossing, extracted column,
@@ -449,9 +467,8 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    headers drive the rails up more slowly and rst_core_n rises 0.44 ns after
    rst_data_n.
 
-   Fix: none yet. The ramp speed trades against power-down leakage
-   (462.8 nA of 500) and rail droop (95.4% against 95%); it is listed in
-   ``signoff/pending`` (crossings) and ``doc/crossings.rst``.
+   Fix: see 6.6. ``macro_wake`` runs at both temperature ends of every
+   corner, ss_cold at 85 C among them.
 
 
 6. Range repairs
