@@ -140,11 +140,12 @@ stood, and each is now part of ``macro_rw``.
      - ``rst_core_n`` clears the access flip-flop at once, which stops every
        strobe. The address and data registers take ``rst_data_n``, whose
        falling edge ``sram_power_ctrl`` delays by about 1 ns.
-     - ``macro_rw``: rst_n falls 1 ns into a write (word 7, with the wrong
-       data) and into a read (word 5), and power-down is entered during a
-       read of word 5. Words 7 and 5 are written or read again after the
-       resets and every word is read later; words 0 and 5 are read after
-       the power-down. Rows rw and retention
+     - ``macro_rw``: rst_n falls 1 ns into a write (word 7, with the
+       inverse of word 0's data) and into a read (word 5). Words 7 and 5 are
+       written or read again after the resets and every word is read later.
+       Rows rw, retention and reset_row_margin. ``macro_wake`` enters its
+       second power-down during a read of word 5 and reads word 5 after it,
+       row wake_reads (L6)
    * - R2
      - high
      - A decoder that maps two addresses to one row passes the checkerboard,
@@ -236,17 +237,14 @@ on the extracted column (CI runs of 7dbb618 and 080f711, as named).
        through the held output stage. Release is the latest of rst_core_n,
        rst_data_n, hold and clamp_on. The rule: an access may be issued at
        any rising edge at least t_wake after wake rises, and ce must be low
-       at every earlier edge; t_wake was 7 ns and is 6.75 ns since the
-       drawn column's slower read (C7), with release within 6.25 ns, 0.5 ns
-       ahead of it, after the release path was widened
-       (``doc/failures.rst`` 5.6).
+       at every earlier edge; t_wake was 7 ns, then 6.75 ns after the drawn
+       column's slower read (C7), and is 6.25 ns since the release repair of
+       L1, with release within 5.75 ns, 0.5 ns ahead of it.
      - ``macro_rw``: one wake t_wake ahead of an edge that writes word 3,
-       one 0.1 ns less ahead, whose first access (a read) comes one period
-       later; rows wake (19.86 ns at ss_cold) and retention at every
-       corner, and row release (6.16 ns at ss_cold, at most 6.25 ns), CI
-       run of 080f711; at ss, 85 C, a crossing, ``macro_rw`` released at
-       7.03 ns and ignored the write at t_wake (``doc/crossings.rst``,
-       open); ``tests/test_sequence.py``
+       rows wake and retention at every corner; ``macro_wake``: a wake
+       t_wake ahead of a write and one in the low phase, rows release,
+       wake_ends and wake_reads at both temperature ends of every corner
+       (L1); ``tests/test_sequence.py``
    * - C5
      - medium
      - CI took 84 minutes on 8 cores and could not land on 2 cores.
@@ -335,32 +333,33 @@ loads. The findings and what was done with each are below.
      - medium
      - Nothing held release within the 6.5 ns that the 7 ns rule needs.
      - The release row (latest of the four release signals) is judged at
-       every corner, now against 6.25 ns with t_wake 6.75 ns. It is met
-       (6.16 ns at ss_cold in the CI run of 080f711) since the repair of
-       ``doc/failures.rst`` 5.6; at ss, 85 C, a crossing, it is 7.03 ns
-       (``doc/crossings.rst``, open).
-     - ``macro_rw``, row release
+       both temperature ends of every corner, now against 5.75 ns with
+       t_wake 6.25 ns, since the repair of L1.
+     - ``macro_wake``, row release
    * - V5
      - medium
      - macro_rw's two wakes did not hold the rule's two cases.
      - One wake exactly t_wake ahead of an edge that writes word 3, read
-       back among the retention reads; one 0.1 ns less ahead, whose first
-       access is a read one period later and gives the wake figure (t_wake
-       7 ns when built, 6.75 ns since C7).
-     - ``macro_rw``, rows wake and retention; ``tests/test_sequence.py``
+       back among the retention reads, in ``macro_rw``; in ``macro_wake`` a
+       wake exactly t_wake ahead of a write and one in the low phase of the
+       clock whose first access is a read (L6).
+     - ``macro_rw``, rows wake and retention; ``macro_wake``, rows
+       wake_ends and wake_reads; ``tests/test_sequence.py``
    * - V6
      - medium
      - No bench checks the order of the resets on their own.
      - Not fixed as a bench of its own. macro_rw resets during a read and a
-       write and times the four release signals at each wake.
-     - ``macro_rw``, rows rw, retention and release
+       write, and macro_wake times the four release signals at each wake.
+     - ``macro_rw``, rows rw, retention and reset_row_margin;
+       ``macro_wake``, row release
    * - V7
      - low
-     - At ss, 85 C the 1.5 ns release delay is shorter than the rest of the
-       vvp ramp, so an access at the first legal edge starts with vvp below
-       95% of vdd.
+     - At ss, 85 C the release delay (1.5 ns when reviewed, 1.3 ns since
+       L1) is shorter than the rest of the vvp ramp, so an access at the
+       first legal edge starts with vvp below 95% of vdd.
      - Not fixed. The droop rows judge vvp and vvc during accesses at every
-       corner.
+       corner; at ss, 85 C vvp stood at 97.7% at the first edge after wake
+       in ``macro_wake`` (run outside CI).
      - ``macro_rw``, rows vvp_droop and vvc_droop
    * - V8
      - low
@@ -412,7 +411,11 @@ COMMIT unless another run is named), all on the extracted column.
        wake at each of 13 clock phases, rst_core_n last, past t_wake
        (6.75 ns); a write at an edge 6.83 ns or 7.08 ns after wake was
        dropped whole, and wake to the first valid read took 20.10 ns.
-     - RELEASE_FIX
+     - The release path of ``sram_power_ctrl`` was shortened: an earlier
+       and faster header turn-on, wider rail sensors, a 1.3 ns release
+       delay and a wider reset path (``doc/failures.rst`` 6.6). Release is
+       at most 5.48 ns at slow devices, 1.08 V, 85 C over the whole clock
+       period, t_wake is 6.25 ns and the release row's limit 5.75 ns.
      - ``macro_wake`` at every corner and both temperature ends, rows
        release, wake_ends and wake_reads; the sweep across the clock phase
        in ``doc/crossings.rst``
@@ -458,13 +461,16 @@ COMMIT unless another run is named), all on the extracted column.
      - The reset during a write wrote word 0's own data, so R1 could not
        show; both wakes of macro_rw came in the high phase; the bitline dip
        was largest outside the corners of its row.
-     - The interrupted write carries the inverse of word 0's data; the
-       second wake of macro_rw rises 7.5 ns after an edge, in the low phase;
-       a new row holds the predecoded lines' move after a reset behind the
-       last wordline; bitline_dip runs at every corner and both temperature
-       ends.
+     - The interrupted write carries the inverse of word 0's data. The
+       wake in the low phase (7.5 ns after an edge) and the power-down
+       entered during a read moved from macro_rw to macro_wake, which runs
+       at both temperature ends of every corner, so macro_rw has one
+       power-down. A new row holds the predecoded lines' move after a reset
+       behind the last wordline. bitline_dip runs at every corner and both
+       temperature ends.
      - ``macro_rw``, rows rw, retention and reset_row_margin (at least
-       100 ps); ``trim``, row bitline_dip (out of reach, below)
+       100 ps); ``macro_wake``, rows release, wake_ends and wake_reads;
+       ``trim``, row bitline_dip (out of reach, ``doc/failures.rst`` 5.4)
    * - L7
      - medium
      - The table was keyed by corner and temperature, and at fast devices,

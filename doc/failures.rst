@@ -467,7 +467,7 @@ ff_hot on a trial copy of the change, each at its corner's temperature and at
    headers drive the rails up more slowly and rst_core_n rises 0.44 ns after
    rst_data_n.
 
-   Fix: see 6.6. ``macro_wake`` runs at both temperature ends of every
+   Fix: 6.6. ``macro_wake`` runs at both temperature ends of every
    corner, ss_cold at 85 C among them.
 
 
@@ -550,3 +550,33 @@ named in each.
    (``signoff run signoff/sram_column.toml``: DRC clean, LVS match, area
    unchanged at 466.4 um2). The row read_asymmetry now holds the difference
    within 2 mV at tt.
+
+6.6 Release past t_wake at slow devices, 85 C
+   At slow devices, 1.08 V, 85 C (``macro_wake``, extracted column, the
+   sequencer of 5bec88a) release came 7.02 ns after wake and the write at
+   the edge t_wake allows was lost (5.15). The release path was shortened:
+   the header starts to turn on within 0.3 ns of wake and hdr_n falls in
+   about 0.5 ns (awake_up 1.0 um, header_on 4 um), the rail sensors and the
+   rails_up gate are wider, the release delay's rising stages have 0.4 um
+   pull-ups, and the release_n, run, core_reset and core_n devices are
+   wider. Release at slow devices, 1.08 V, 85 C is 5.45 ns (5.48 ns at the
+   worst lead of the sweep in ``doc/crossings.rst``), t_wake is 6.25 ns and
+   the release row's limit 5.75 ns. Power-down leakage at ff_hot rose from
+   462.8 nA to 467.7 nA (``macro_leakage``).
+
+6.7 Wake bench stopped on a lost write
+   The first ``macro_wake`` run at slow devices, 1.08 V, 85 C, on the old
+   sequencer, lost the write at t_wake. The read-back then left dout at
+   0xAAAA, and the next read returned 0xAAAA as well, so wake_ns found no
+   rising bit to time and the bench gave no figures. The read after the
+   read-back is now of a word that holds the written word, so it moves dout
+   even where the write is lost.
+
+6.8 Entry delay on the wake path
+   Once the header turned on sooner, a small deck of the sequencer, headers
+   and lumped rail loads (ss, 1.08 V, 85 C, run with ngspice by hand)
+   released 0.4 ns after wake_late rather than after rails_late: wake_late
+   rose 4.8 ns after wake, through three rising stages with 0.15 um by 1 um
+   pull-ups. Those three stages now have 0.3 um by 0.3 um pull-ups, so
+   wake_late rises 1.4 ns after wake, and the entry delay, set by the other
+   three stages, stays 2.66 ns at ff, 1.32 V, 85 C.

@@ -128,18 +128,18 @@ phase of the clock.
 
 | Rule | Value |
 |---|---|
-| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.75 ns |
+| t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.25 ns |
 | t_rst: an access may be issued at a rising edge at least this long after rst_n rises | 2 ns |
 | shortest rst_n pulse | 2 ns |
 
 Release (the last of the controller reset, the data-register reset, the
-output hold and the wordline clamps) must come at most 6.25 ns after wake,
+output hold and the wordline clamps) must come at most 5.75 ns after wake,
 0.5 ns ahead of t_wake, so that ready is high before the first edge that
-t_wake allows (row release, section 2). At slow devices, 1.08 V and 85 C, a
-crossing of the ranges outside CI, `macro_rw` on the extracted column released
-at 7.03 ns, too late for the edge 6.75 ns after wake: the write there was
-ignored whole and wake took 20.10 ns (`doc/crossings.rst`, open in
-`signoff/pending`). The data registers leave reset before the access
+t_wake allows (row release, judged by `macro_wake` at both temperature ends
+of every corner). Across the whole clock period at slow devices, 1.08 V and
+85 C, release came 5.42 ns to 5.48 ns after wake and every write at the
+first edge that t_wake allows was taken (`doc/crossings.rst` section 3).
+The data registers leave reset before the access
 flip-flop does, so no edge can start an access while the address or data is
 still held in reset. The edge that first sets the access flip-flop starts its
 access about 0.17 ns late and is otherwise whole.
