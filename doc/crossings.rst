@@ -162,7 +162,6 @@ first access, by the lead's distance from t_wake, and not with the macro.
 
 ``macro_wake`` at the other supply end was run at two points only (section
 2), fast and typical devices at 1.08 V and 85 C; the points at 1.32 V of the
-slow and cross corners, whose release is faster than at 1.08 V, were not
-run. The whole-macro benches other than ``macro_wake`` were not run at any
+slow and cross corners, and the others at -40 C, were not run. The whole-macro benches other than ``macro_wake`` were not run at any
 crossing. The phase sweep ran before the repairs of the read path, so its
 wake figures hold the access time of that day (3.19 ns at code 3).
