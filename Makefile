@@ -52,7 +52,7 @@ count: netlists ctrl
 # figures fails here.
 read-path: all
 	@mkdir -p build/read_path
-	-signoff sim signoff/sram16x16.toml trim --corner tt --out build/read_path > build/read_path/sim.log 2>&1
+	-signoff sim -j 1 signoff/sram16x16.toml trim --corner tt --at vdd=1.2 --at temp=25 --out build/read_path > build/read_path/sim.log 2>&1
 	python3 tools/read_path.py build/read_path/sim.log
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
