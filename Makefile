@@ -51,9 +51,9 @@ count: netlists ctrl
 # missed, which is for make check to judge, so only a run that left no
 # figures fails here.
 read-path: all
-	@mkdir -p build/read_path
-	-signoff sim -j 1 signoff/sram16x16.toml trim --corner tt --at vdd=1.2 --at temp=25 --out build/read_path > build/read_path/sim.log 2>&1
-	python3 tools/read_path.py build/read_path/sim.log
+	@rm -rf build/read_path
+	-signoff sim -j 1 signoff/sram16x16.toml trim --corner tt --at vdd=1.2 --at temp=25 --out build/read_path > build/read_path.log 2>&1
+	python3 tools/read_path.py build/read_path.log
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # The trim bench runs at these crossings in CI (rows at ss_cold at 85 C and
