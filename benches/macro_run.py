@@ -24,7 +24,9 @@ import trim_table  # noqa: E402
 
 
 # Solver settings of each bench (doc/solver.rst records the comparison)
-OPTIONS = {"macro_rw": "klu method=trap", "macro_power": "klu method=trap", "macro_leakage": "klu",
+# macro_rw runs gear, the header's method: the trapezoidal rule stopped with
+# 'timestep too small' on vdd at the power-down entry at fs_hot.
+OPTIONS = {"macro_rw": "klu", "macro_power": "klu method=trap", "macro_leakage": "klu",
            "macro_wake": "klu method=trap"}
 MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55, "macro_wake": 55}
 

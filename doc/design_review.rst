@@ -394,7 +394,7 @@ keep every block, port and interface of the plan: the release chain of
 the load enable of din_q change, and the trim table becomes one code a
 process. No plan review was run for them, because the architecture is
 unchanged. Figures are from the runs named in the last column (CI run of
-COMMIT unless another run is named), all on the extracted column.
+15ef5de unless another run is named), all on the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +427,8 @@ COMMIT unless another run is named), all on the extracted column.
      - Every bench scales the extracted capacitors by the kit's cap_cpara
        (``doc/failures.rst`` 6.1). Taps after 2, 4, 6 and 8 inverters
        (6.2), and a four-stage row enable to win the access time back
-       (6.3). Code 3 gives SPLIT_TOP at slow devices, 1.08 V, 85 C.
+       (6.3). Code 3 gives 170.0 mV at slow devices, 1.08 V, 85 C, and
+       code 2, the table's, 115.3 mV.
      - ``trim`` at every point, rows split, trim and trim_headroom
        (at least 120 mV at ss_cold, both temperature ends)
    * - L3
@@ -486,5 +487,11 @@ COMMIT unless another run is named), all on the extracted column.
      - high
      - The CI run of 080f711 took 358 CPU minutes, so a 2-core machine
        would need about 180 minutes.
-     - CPU_FIX
+     - Not met. The trim search now runs one 75 ns deck a code from code 3
+       down (225 ns at a point where three codes run, against 290 ns for
+       the deck of every code before), macro_rw
+       lost its second power-down to macro_wake, and a larger step in
+       macro_wake's power-down stalled (``doc/solver.rst`` 2.5). The new
+       wake bench (ten points) and the four trim points at 1.08 V add more
+       than that saves: CI_CPU.
      - README section 7; ``signoff/pending`` (ci_cpu_time)

@@ -580,3 +580,14 @@ named in each.
    pull-ups. Those three stages now have 0.3 um by 0.3 um pull-ups, so
    wake_late rises 1.4 ns after wake, and the entry delay, set by the other
    three stages, stays 2.66 ns at ff, 1.32 V, 85 C.
+
+6.9 Power-down entry stopped the trapezoidal rule at fs_hot
+   In the CI run of 15ef5de ``macro_rw`` at fs_hot stopped with 'timestep
+   too small' on vdd at 544.8 ns, 2.8 ns after wake fell for its power-down,
+   as the header turned off and the rail discharge turned on; the other
+   corners ran (tt and ff_hot with 0 errors). ``macro_rw`` had run the
+   trapezoidal rule since 891bcb0, and gear at ``reltol = 1e-4``, the
+   header's method, had run it at every corner before then. It runs gear
+   again. The fix was not run to its end before it was committed: a run of
+   the same deck with gear was started outside CI and had not reached the
+   entry when this was written, so the next CI run is its first test.

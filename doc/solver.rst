@@ -303,3 +303,11 @@ it at ss_cold, -40 C (extracted column, run with ``signoff sim`` outside CI,
 netlists of the wake bench's first commit); both stopped with 'timestep too
 small' 1.153 us into the deck, early in its second power-down. The bench
 keeps 1 ns.
+
+2.6 Method of macro_rw
+~~~~~~~~~~~~~~~~~~~~~~
+
+``macro_rw`` runs gear at ``reltol = 1e-4`` again, since the trapezoidal
+rule stopped at the power-down entry at fs_hot (``doc/failures.rst`` 6.9).
+By 2.1 gear costs it about 1.4 to 1.5 times the CPU time of the trapezoidal
+rule and reads 6 ps to 11 ps earlier.

@@ -42,11 +42,13 @@ a read.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit 080f711 on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
-`.ci/run`). Every bench simulates the drawn and extracted bit column
-(section 2.1) in the schematic of the rest of the macro, where the kit's
-cparasitic stand in as estimated wire loads; bitcell_snm simulates the
-bitcell's schematic. Rows still open stand in `signoff/pending`.
+commit 15ef5de on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
+`.ci/run`), whose netlists and benches the later commits keep. Every bench
+simulates the drawn and extracted bit column (section 2.1), its capacitors
+scaled with the kit's capacitor corner, in the schematic of the rest of the
+macro, where the kit's cparasitic stand in as estimated wire loads;
+bitcell_snm simulates the bitcell's schematic. Rows still open stand in
+`signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -225,33 +227,14 @@ CI, with its results in `build/crossings/`:
 
 ## 7. Run records
 
-The records below come from the CI run of commit b9f7537 on 2026-12-26
+The records below come from the CI run of commit 15ef5de on 2026-12-26
 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it), on
 a machine with 8 cores, and the device count from `make count` on the same
-netlists. Its figures equal those of the CI run of 080f711 (section 2), whose
-benches and netlists it shares. Each ngspice run is one thread that keeps a
-core busy, so the CPU minutes of a bench are read as the sum of its runs'
-times from deck to last output file; they add up to the user CPU time of the
-whole run within a few minutes.
+netlists. Other simulations ran beside that CI run on the same machine (two
+runs of macro_rw and two of macro_wake, and the main job, outside CI), so
+every CPU figure of it is inflated by the shared memory bandwidth; runs of
+the same decks took about half as long on a quieter machine. Each ngspice
+run is one thread that keeps a core busy, so the CPU minutes of a bench are
+read as the sum of its runs' times from deck to last output file.
 
-| Record | Value |
-|---|---|
-| Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
-| Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw at tt, ss_cold, ff_hot, sf_cold, fs_hot (70 accesses) | 35.2, 35.9, 34.2, 35.9, 33.8 CPU minutes |
-| trim, 15 runs of 27 cycles | 151.8 CPU minutes |
-| sa_offset on the extracted column, 50 samples, in sram16x16 and in sram_column | 8.3 and 8.5 CPU minutes |
-| macro_power at tt | 8.2 CPU minutes |
-| macro_leakage at ff_hot | 2.2 CPU minutes |
-| bitcell_snm, 110 runs | about 1.0 CPU minutes (whole-second file times) |
-| Whole CI run, user CPU time | 355 CPU minutes (358 in the CI run of 080f711, 434 in that of 7dbb618) |
-| Whole CI run, wall time | 47 minutes (48 and 58) |
-| Last lines | SIGNOFF OPEN sram16x16 (every failure on `signoff/pending`), SIGNOFF PASS sram_column |
-
-The whole run takes 1.8 times the 200 CPU minutes that would let it land
-within 120 minutes on a machine with 2 cores, so on such a machine it would
-not land; on 8 cores it takes more than the 40-minute aim. The five macro_rw
-runs and the 15 trim runs take nine tenths of it; both run at the tolerance
-that their figures need (`doc/solver.rst`), and the trim deck reads each word
-twice for the least split (`doc/failures.rst` 5.13). This stays open
-(`signoff/pending`, ci_cpu_time).
+RUN_RECORDS
