@@ -493,5 +493,6 @@ unchanged. Figures are from the runs named in the last column (CI run of
        lost its second power-down to macro_wake, and a larger step in
        macro_wake's power-down stalled (``doc/solver.rst`` 2.5). The new
        wake bench (ten points) and the four trim points at 1.08 V add more
-       than that saves: CI_CPU.
+       than that saves: the CI run of 15ef5de had used 662 CPU minutes
+       before it had finished, beside other runs (README section 7).
      - README section 7; ``signoff/pending`` (ci_cpu_time)
