@@ -15,6 +15,7 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 POWER_DOWN_CYCLES = 100
 WAKE_TO_ACCESS_NS = 6.25
+RESET_PULSE_NS = 7.0        # shortest rst_n pulse of the pin rules
 LOW_PHASE_LEAD_NS = 2.5    # wake 7.5 ns after a rising edge, in the low phase
 WAKE_LEAD_VARIABLE = "SRAM_WAKE_LEAD_NS"
 
@@ -90,11 +91,11 @@ def power_down(plan, wake_lead_ns, during_read=None):
 
 
 def reset_during(plan, cycle):
-    """Append the access and pull rst_n low from 1 ns to 4 ns after its edge."""
+    """Append the access and pull rst_n low from 1 ns to 8 ns after its edge, the shortest pulse allowed."""
     cycle.interrupted = True
     plan.cycles.append(cycle)
     edge = plan.edge(len(plan.cycles) - 1)
-    plan.resets.append((edge + 1.0, edge + 4.0))
+    plan.resets.append((edge + 1.0, edge + 1.0 + RESET_PULSE_NS))
 
 
 def macro_rw():

@@ -364,7 +364,9 @@ loads. The findings and what was done with each are below.
    * - V8
      - low
      - A short rst_n pulse during a read can leave the read's data on dout.
-     - A pin rule: rst_n must stay low for at least 2 ns.
+     - A pin rule: rst_n must stay low for at least 7 ns (2 ns when
+       reviewed; a 3 ns pulse left a runt on rst_data_n at ss_cold,
+       ``doc/failures.rst`` 6.10).
      - README, pin table
    * - V9
      - low

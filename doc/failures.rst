@@ -591,3 +591,16 @@ named in each.
    again. The fix was not run to its end before it was committed: a run of
    the same deck with gear was started outside CI and had not reached the
    entry when this was written, so the next CI run is its first test.
+
+6.10 A short reset left a runt on the data reset at ss_cold
+   In the CI run of 15ef5de ``macro_rw`` at ss_cold gave no figures: the
+   new reset margin found no predecoded line moving after the reset that
+   falls 1 ns into the write of word 7. rst_n was low for 3 ns, within the
+   2 ns of the pin rule then, but rst_data_n, whose fall comes after the
+   data delay of ``sram_power_ctrl``, reached only 0.28 V before rst_n rose
+   again, and the address register kept word 7 (a runt on an asynchronous
+   reset, which can leave a register undefined). With rst_n low for 7 ns,
+   the deck of that run re-run to 125 ns by hand (ngspice, gear) took
+   rst_data_n to 0 V, cleared the address, and gave a reset margin of
+   871 ps. The shortest rst_n pulse of the pin rules is now 7 ns, and the
+   bench's resets last 7 ns.

@@ -72,7 +72,8 @@ In that CI run ``macro_rw`` stopped at two corners. At fs_hot the
 trapezoidal rule stopped with 'timestep too small' at the power-down entry,
 and ``macro_rw`` now runs gear (``doc/failures.rst`` 6.9). At ss_cold the
 new reset margin found no predecoded line moving after the 3 ns reset pulse,
-because the data registers were not reset by it there (6.10). Both repairs
+because the data registers were not reset by it there (6.10); the shortest
+rst_n pulse is now 7 ns and the bench's resets last that long. Both repairs
 are committed after that run and were not run through CI before this record
 was written. The trim points listed in section 4 are those that the run had
 finished when this record was written; ``macro_wake`` had not yet run, and
@@ -151,7 +152,7 @@ phase of the clock.
 |---|---|
 | t_wake: an access may be issued at a rising edge at least this long after wake rises; ce must be low at every earlier edge | 6.25 ns |
 | t_rst: an access may be issued at a rising edge at least this long after rst_n rises | 2 ns |
-| shortest rst_n pulse | 2 ns |
+| shortest rst_n pulse | 7 ns |
 
 Release (the last of the controller reset, the data-register reset, the
 output hold and the wordline clamps) must come at most 5.75 ns after wake,
