@@ -62,7 +62,7 @@ bitcell_snm simulates the bitcell's schematic. Rows still open stand in
 | read_snm, bitcell read SNM (schematic) | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
 | read_snm_mismatch, least of 100 samples (schematic) | at least 80 mV | 165.4 mV | tt | met |
 | split, bitline split at sense enable after trim | at least 100 mV | 115.3 mV | ss_cold, 85 C | met |
-| trim, split after the trim search | at least 100 mV | 101.3 mV | ff_hot (code 1) | met |
+| trim, split after the trim search | at least 100 mV | 101.3 mV | ff_hot, 85 C (code 1) | met |
 | read_access, clock to valid dout after trim | at most 5 ns | 3.015 ns | ss_cold, 85 C | met |
 | read_access_stretch | at most 3.5 ns | 3.015 ns | ss_cold, 85 C | met (stretch goal) |
 | sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.2 mV | tt | met |
@@ -95,7 +95,7 @@ reviews (`doc/design_review.rst`).
 | release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C | met (``macro_wake`` outside CI, commit 7ff05a6; 5.45 ns on b8d5f9b) |
 | wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C | met (the same run) |
 | wake_reads (L1) | at most 0 | 0 | every corner and both ends | met (``macro_wake`` on b8d5f9b, before the read-path repairs) |
-| bitline_dip (C1, L6) | at most 100 mV | 352.0 mV | ff_hot | missed, out of reach (`doc/failures.rst` 5.4) |
+| bitline_dip (C1, L6) | at most 100 mV | 352.0 mV | ff_hot, 85 C | missed, out of reach (`doc/failures.rst` 5.4) |
 | trim_headroom (L2) | at least 120 mV | 170.0 mV | ss_cold, 85 C | met |
 | read_asymmetry (L3) | within 2 mV | -1.24 mV | tt | met |
 | trim_table, trim_table_ends, trim_table_low_supply (L7) | table not below the pick | 0 | every trim point that ran | met |
@@ -193,8 +193,14 @@ from the extracted column.
 | Point | Pick | Split at codes 3 / 2 / 1 / 0 that ran | Split at the table's code (2) | Access at code 2 | Bitline dip at the pick |
 |---|---|---|---|---|---|
 | ff_hot (1.32 V, 85 C) | 1 | 269.0 / 194.7 / 101.3 / 32.5 | 194.7 mV | 1.306 ns | 352.0 mV |
+| ff_hot at -40 C | 1 | 289.6 / 209.3 / 107.0 / 31.8 | 209.3 mV | 1.182 ns | 345.4 mV |
+| ff_hot at 85 C | 1 | 269.0 / 194.7 / 101.3 / 32.5 | 194.7 mV | 1.306 ns | 352.0 mV |
 | fs_hot (1.08 V, 85 C) | 2 | 224.4 / 160.0 / 78.4 | 160.0 mV | 2.384 ns | 250.5 mV |
+| fs_hot at -40 C | 2 | 244.1 / 173.4 / 82.2 | 173.4 mV | 2.324 ns | 237.7 mV |
+| fs_hot at 85 C | 2 | 224.4 / 160.0 / 78.4 | 160.0 mV | 2.384 ns | 250.5 mV |
 | sf_cold (1.08 V, -40 C) | 2 | 199.8 / 138.3 / 63.8 | 138.3 mV | 2.279 ns | 218.8 mV |
+| sf_cold at -40 C | 2 | 199.8 / 138.3 / 63.8 | 138.3 mV | 2.279 ns | 218.8 mV |
+| sf_cold at 85 C | 2 | 184.6 / 127.8 / 59.9 | 127.8 mV | 2.324 ns | 231.8 mV |
 | ss_cold (1.08 V, -40 C) | 2 | 178.2 / 119.8 / 50.2 | 119.8 mV | 2.943 ns | 198.9 mV |
 | ss_cold at -40 C | 2 | 178.2 / 119.8 / 50.2 | 119.8 mV | 2.943 ns | 198.9 mV |
 | ss_cold at 85 C | 2 | 170.0 / 115.3 / 51.0 | 115.3 mV | 3.015 ns | 211.5 mV |
@@ -202,9 +208,8 @@ from the extracted column.
 | tt at -40 C | 2 | 237.6 / 167.4 / 80.3 | 167.4 mV | 1.779 ns | 265.6 mV |
 | tt at 85 C | 2 | 221.8 / 156.8 / 76.8 | 156.8 mV | 1.897 ns | 278.0 mV |
 
-The other points (ff_hot, fs_hot and sf_cold at both temperature ends,
-and tt and ff_hot at 1.08 V) had not finished in that run when this
-record was written. The procedure's points at 1.08 V of the typical, fast
+The four points at 1.08 V of tt and ff_hot had not finished in that run
+when this record was written. The procedure's points at 1.08 V of the typical, fast
 and fs processes were run outside CI on commit 3ff0a39, where code 1 gave
 72.9 mV and 68.7 mV (tt at -40 C and 85 C), 94.3 mV and 85.7 mV (ff) and
 82.4 mV (fs at -40 C), and code 2 at least 143.5 mV; so the search picks
