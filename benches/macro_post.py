@@ -313,6 +313,7 @@ def figures(bench, table, vdd):
             "errors": read_errors(table, plan, "errors", vdd),
             "release_ns": release_ns(table, plan, vdd),
             "wake_ns": wake_ns(table, plan, vdd),
+            "rail_pd_mv": rail_at_wake_mv(table, plan),
         }
     if bench == "macro_power":
         reads = read_errors(table, plan, "power", vdd)

@@ -52,33 +52,50 @@ def threshold(decide, low, high, resolution=RESOLUTION_MV):
 # -----------------------------------------------------------------------------
 # Trim code
 # -----------------------------------------------------------------------------
-def descend(codes, split, target=SPLIT_MV, down_to=None):
-    """The pick of a search that runs the codes from the longest delay down.
+def from_table(codes, split, start, target=SPLIT_MV, skip=None):
+    """The pick of a search that starts at the trim table's code.
 
-    It stops at the first code whose split is below target, and the pick is
-    the code above it; where every code reaches target the pick is the
-    shortest, and where the longest misses the pick is the longest, which
-    then fails its row. Where down_to is below the first miss, the codes on
-    down to it are run as well.
+    The pick is the shortest code whose split reaches target, the split
+    growing with the code. Where the start reaches target, the codes below
+    it run in turn until one misses; where skip(code) is true, that code
+    counts as a miss without a run. Where the start misses, the codes above
+    it run until one reaches target, and where none does the pick is the
+    longest, which then fails its row.
     """
     codes = sorted(codes)
     if not codes:
         raise SearchError("there are no codes to try")
-    if down_to is not None and down_to not in codes:
-        raise SearchError(f"the code {down_to!r} is not one of {codes}")
-    floor = codes[-1] if down_to is None else down_to
-    missed = None
-    for code in reversed(codes):
+    if start not in codes:
+        raise SearchError(f"the code {start!r} is not one of {codes}")
+
+    def reaches(code):
         try:
-            value = _number(split(code), f"the split at code {code!r}")
+            return _number(split(code), f"the split at code {code!r}") >= target
         except SearchError:
             raise
         except Exception as error:
             raise SearchError(f"the split at code {code!r} failed: {error}") from error
-        if value < target and missed is None:
-            missed = code
-        if missed is not None and code <= floor:
-            break
-    if missed is None:
-        return codes[0]
-    return codes[-1] if missed == codes[-1] else codes[codes.index(missed) + 1]
+
+    if reaches(start):
+        pick = start
+        for code in reversed(codes[:codes.index(start)]):
+            if skip is not None and _skipped(skip, code):
+                break
+            if not reaches(code):
+                break
+            pick = code
+        return pick
+    for code in codes[codes.index(start) + 1:]:
+        if reaches(code):
+            return code
+    return codes[-1]
+
+
+def _skipped(skip, code):
+    try:
+        answer = skip(code)
+    except Exception as error:
+        raise SearchError(f"the skip decision at code {code!r} failed: {error}") from error
+    if not isinstance(answer, bool):
+        raise SearchError(f"the skip decision at code {code!r} is {answer!r}, not True or False")
+    return answer

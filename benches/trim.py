@@ -8,12 +8,22 @@ Each code gets its own transient of the far-row (row 0) read path, in which
 every stage drives its real next stage: the controller, strobes, sense delay,
 decoder and drivers as in the macro, the column, and for the other 15 bits
 the cells, precharge, write drivers and sense amplifiers that load the
-wordline, pre_n, we_p and sae. The search runs the codes from the largest
-down and stops at the first whose split is below 100 mV; the code above it is
-the pick. It goes on down to the trim table's code where that is lower, so
-the split at the table's code is always measured.
+wordline, pre_n, we_p and sae. The search starts at the trim table's code.
+Where its split reaches 100 mV, the codes below it run in turn until one
+misses, and the pick is the last that reached it; where it misses, the codes
+above it run until one reaches 100 mV. So the split at the table's code is
+always measured.
+
+A code below a run is left unrun, and counts as a miss, only where the
+split that the run predicts for it lies GUARD_MV below 100 mV
+(predicted_splits, doc/solver.rst 2.8), and never at a point where a code
+that ran came out more than PREDICTION_ERROR_MV above its prediction. A
+prediction that reads high can only make a code run that need not. The last
+code runs as well at the slow process, where trim_headroom judges its split
+(split_top_mv); elsewhere it runs only where the search climbs to it.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -42,6 +52,11 @@ LOAD_COLUMNS = 15
 # column's node of each (the far wordline for the wordline)
 WIRED = {"bl": "bl", "blb": "blb", "wl": "wl0", "pre_n": "pre_n", "we_p": "we_p", "sae": "sae"}
 NS = 1e-9
+# The tap of the sense-enable chain that each code passes to sae
+TAPS = {0: "xsense_delay.t2", 1: "xsense_delay.t4", 2: "xsense_delay.t6", 3: "xsense_delay.t8"}
+HEADROOM_PROCESS = "ss"     # the process whose last code's split is judged (trim_headroom)
+GUARD_MV = 10.0             # a code is left unrun only where its predicted split is this far below 100 mV
+PREDICTION_ERROR_MV = 3.0   # and no run code's split came out more than this above its prediction
 
 
 # -----------------------------------------------------------------------------
@@ -183,7 +198,7 @@ def deck(read_plan, code, header, netlist, column):
     joiner = ngspice_run.cell_joiner(text)
     lines += [stimulus.cell_state(f"xcolumn.xcell{row}", row % 2 == 0, joiner) for row in range(16)]
     lines += [stimulus.cell_state(f"xload_cell{k}", k % 2 == 0) for k in range(1, LOAD_COLUMNS + 1)]
-    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(wl1)"
+    saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(wl1) " + " ".join(f"v({tap})" for tap in TAPS.values())
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {read_plan.stop_ns:g}n 0 1n uic",
@@ -198,13 +213,64 @@ def run_name(code):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
+def sense_time(table, read_plan, index, vdd):
+    edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
+    return macro_post.first_crossing(table, "sae", vdd / 2, True, edge, stop, "sae")
+
+
+def split_at_mv(table, read_plan, index, time):
+    """Split at the given time in mV, signed so that a right read is positive."""
+    high, low = ("bl", "blb") if read_plan.cycles[index].expect else ("blb", "bl")
+    return (macro_post.value_at(table, high, time) - macro_post.value_at(table, low, time)) * 1000
+
+
 def read_split_mv(table, read_plan, index, vdd):
     """Split at sae 50% in mV, signed so that a right read is positive."""
-    cycle = read_plan.cycles[index]
-    edge, stop = read_plan.edge(index) * NS, read_plan.edge(index + 1) * NS
-    fire = macro_post.first_crossing(table, "sae", vdd / 2, True, edge, stop, "sae")
-    high, low = ("bl", "blb") if cycle.expect else ("blb", "bl")
-    return (macro_post.value_at(table, high, fire) - macro_post.value_at(table, low, fire)) * 1000
+    return split_at_mv(table, read_plan, index, sense_time(table, read_plan, index, vdd))
+
+
+def tap_time(table, read_plan, index, code, vdd, stop):
+    edge = read_plan.edge(index) * NS
+    return macro_post.first_crossing(table, TAPS[code], vdd / 2, True, edge, stop, f"tap of code {code}")
+
+
+def predicted_splits(table, code, read_plan, vdd, higher=None):
+    """Least split of the four reads that each code below code would give, from the run of code.
+
+    Until sae rises the bitlines do not depend on the code, which only picks
+    the tap of the sense-enable chain that drives sae through the same pass
+    gate and buffers. In its own run the picked tap also drives the
+    multiplexer, which makes it later by the load's delay, and sae follows
+    it by the multiplexer's delay. A lower code's tap drives no multiplexer
+    in this run; its sae is taken the load's delay later than that tap, and
+    the multiplexer's delay after that, and its split is the split at that
+    time. The load's delay is the picked tap's lateness against the run of
+    a higher code (higher) where there is one, else the lateness of the
+    picked tap's stage pair against the pair before it in this run. The
+    last tap has no stage after it and a faster edge, so a run of code 3
+    predicts nothing (doc/solver.rst 2.8).
+    """
+    if code == CODES[-1] or (higher is None and code < 2):
+        return {}
+    reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.expect is not None]
+    predicted = {}
+    for lower in [other for other in CODES if other < code]:
+        splits = []
+        for index in reads:
+            edge = read_plan.edge(index) * NS
+            fire = sense_time(table, read_plan, index, vdd)
+            own = tap_time(table, read_plan, index, code, vdd, fire)
+            if higher is None:
+                before, first = (tap_time(table, read_plan, index, other, vdd, own) for other in (code - 1, code - 2))
+                load = (own - before) - (before - first)
+            else:
+                load = own - tap_time(higher, read_plan, index, code, vdd, sense_time(higher, read_plan, index, vdd))
+            at = tap_time(table, read_plan, index, lower, vdd, own) + load + (fire - own)
+            if not edge < at < fire:
+                raise macro_post.MeasureError(f"code {lower} would fire at {at / NS:.3f} ns, outside the read")
+            splits.append(split_at_mv(table, read_plan, index, at))
+        predicted[lower] = min(splits)
+    return predicted
 
 
 def read_access_ns(table, read_plan, index, vdd):
@@ -250,17 +316,58 @@ def code_figures(table, read_plan, vdd):
 
 
 def measure(code, read_plan, header, netlist, column, folder, vdd):
+    """The figures of one code's run, and its waveforms."""
     name = run_name(code)
     ngspice_run.run(deck(read_plan, code, header, netlist, column), folder, name, minutes=15)
-    return code_figures(macro_post.read_table(Path(folder) / f"{name}.dat"), read_plan, vdd)
+    table = macro_post.read_table(Path(folder) / f"{name}.dat")
+    return code_figures(table, read_plan, vdd), table
 
 
-def results(figures, pick, listed):
+class Skipper:
+    """Which codes the search may leave unrun, from the splits that the runs so far predict."""
+
+    def __init__(self, read_plan, vdd):
+        self.read_plan, self.vdd = read_plan, vdd
+        self.tables = {}
+        self.predictions = {}   # run code: {lower code: predicted split in mV}
+        self.errors = []        # split less predicted split, mV, of each run code that had a prediction
+        self.skipped = {}       # code: predicted split in mV
+
+    def prediction(self, code):
+        """The split that the lowest run code above code predicts for it, or None."""
+        above = [other for other in self.tables if other > code]
+        return self.predictions.get(min(above), {}).get(code) if above else None
+
+    def ran(self, code, split, table):
+        predicted = self.prediction(code)
+        if predicted is not None:
+            self.errors.append(split - predicted)
+        above = [other for other in self.tables if other > code]
+        higher = self.tables[min(above)] if above else None
+        self.tables[code] = table
+        self.predictions[code] = predicted_splits(table, code, self.read_plan, self.vdd, higher)
+
+    def __call__(self, code):
+        predicted = self.prediction(code)
+        if predicted is None or any(error > PREDICTION_ERROR_MV for error in self.errors):
+            return False
+        if predicted + GUARD_MV >= SPLIT_MIN_MV:
+            return False
+        self.skipped[code] = predicted
+        return True
+
+
+def results(figures, pick, listed, skipper=None):
     """The printed figures of a search: each code that ran, the pick, and the table's code."""
     lines = []
     for code in sorted(figures):
         lines += [f"split_code{code}_mv = {figures[code]['split']:.4g}",
                   f"access_code{code}_ns = {figures[code]['access']:.4g}"]
+    if skipper is not None:
+        lines += [f"predicted_code{code}_mv = {value:.4g}" for code, value in sorted(skipper.skipped.items())]
+        if skipper.errors:
+            worst = max(skipper.errors, key=abs)
+            lines.append(f"prediction_error_mv = {worst:.4g}")
     chosen = figures[pick]
     lines += [f"trim_code = {pick}",
               f"table_code = {listed}",
@@ -270,8 +377,9 @@ def results(figures, pick, listed):
               f"access_ns = {chosen['access']:.4g}",
               f"bitline_dip_mv = {chosen['dip']:.4g}",
               f"read_asymmetry_mv = {chosen['split_one'] - chosen['split_zero']:.4g}",
-              f"table_split_mv = {figures[listed]['split']:.4g}",
-              f"split_top_mv = {figures[CODES[-1]]['split']:.4g}"]
+              f"table_split_mv = {figures[listed]['split']:.4g}"]
+    if CODES[-1] in figures:
+        lines.append(f"split_top_mv = {figures[CODES[-1]]['split']:.4g}")
     return lines
 
 
@@ -282,15 +390,19 @@ def main():
         column = ngspice_run.scaled_netlist(netlist, folder)
         read_plan = plan()
         figures = {}
+        skipper = Skipper(read_plan, vdd)
 
         def split(code):
-            figures[code] = measure(code, read_plan, header, netlist, column, folder, vdd)
+            figures[code], table = measure(code, read_plan, header, netlist, column, folder, vdd)
+            skipper.ran(code, figures[code]["split"], table)
             return figures[code]["split"]
 
-        pick = search.descend(CODES, split, SPLIT_MIN_MV, down_to=listed)
+        pick = search.from_table(CODES, split, listed, SPLIT_MIN_MV, skip=skipper)
+        if os.environ.get("SIGNOFF_PROCESS") == HEADROOM_PROCESS and CODES[-1] not in figures:
+            split(CODES[-1])
     except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError, search.SearchError) as error:
         raise SystemExit(f"trim.py: error: {error}") from None
-    print("\n".join(results(figures, pick, listed)))
+    print("\n".join(results(figures, pick, listed, skipper)))
 
 
 if __name__ == "__main__":

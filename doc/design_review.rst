@@ -479,9 +479,9 @@ unchanged. Figures are from the runs named in the last column (CI run of
      - The table was keyed by corner and temperature, and at fast devices,
        1.08 V, -40 C its code gave 90.5 mV.
      - One code a process, the larger of the search's picks at 1.08 V at
-       -40 C and 85 C (README section 4). The search descends from code 3
-       and runs on down to the table's code, so the split at the table's
-       code is measured at every point.
+       -40 C and 85 C (README section 4). The search starts at the
+       table's code, so the split at the table's code is measured at every
+       point (``doc/solver.rst`` 2.8).
      - ``trim`` at every corner, both temperature ends and, for tt and
        ff_hot, at 1.08 V: rows trim_table, trim_table_ends,
        trim_table_low_supply and the three trim_table_split rows

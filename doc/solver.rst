@@ -9,7 +9,7 @@ Solver settings
 ------------------
 
 ``[spice] options`` of both configurations set gear integration at
-``reltol = 1e-4`` and a 1 Tohm shunt on every node. Three benches change this
+``reltol = 1e-4`` and a 1 Tohm shunt on every node. The benches change this
 in their own decks, where a later ``.options`` line overrides it:
 
 .. list-table::
@@ -19,9 +19,14 @@ in their own decks, where a later ``.options`` line overrides it:
    * - Bench
      - Setting
      - Reason
-   * - ``macro_rw``, ``macro_power``
+   * - ``macro_rw``, ``macro_wake``
+     - gear, ``reltol = 1e-4``, KLU
+     - the trapezoidal rule stopped at ``macro_rw``'s power-down entry at
+       fs_hot (2.6), and both decks enter power-downs (2.7)
+   * - ``macro_power``
      - trapezoidal, ``reltol = 1e-4``, KLU
-     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1)
+     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1); it
+       has no power-down
    * - ``macro_leakage``
      - gear, ``reltol = 1e-4``, KLU
      - a flat power-down, where the method makes no difference
@@ -311,3 +316,184 @@ keeps 1 ns.
 rule stopped at the power-down entry at fs_hot (``doc/failures.rst`` 6.9).
 By 2.1 gear costs it about 1.4 to 1.5 times the CPU time of the trapezoidal
 rule and reads 6 ps to 11 ps earlier.
+
+A first cut of 150 ns of ``macro_rw`` at fs_hot (the deck of 15ef5de, run
+with ngspice by hand, one thread each, with ``rusage all``) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Setting
+     - Accepted / rejected points
+     - Iterations
+     - CPU seconds
+     - Edges against gear
+   * - gear, ``reltol = 1e-4`` (alone on the machine)
+     - 2637 / 920
+     - 13770
+     - 720
+     - --
+   * - trapezoidal, ``reltol = 1e-4`` (beside six other runs)
+     - 1892 / 575
+     - 10122
+     - 637
+     - wordline edges within 9.3 ps, pre_n within 12.5 ps
+   * - trapezoidal, ``xmu = 0.45``
+     - 1872 / 614
+     - 10194
+     - 624
+     - pre_n up to 53 ps off
+   * - gear, ``reltol = 2e-4``
+     - 1989 / 576
+     - 10500
+     - 654
+     - pre_n up to 41 ps off, wordlines 10 ps late on average
+
+Device evaluation took 91% of the CPU time (47 ms an iteration alone, 57 ms
+to 63 ms beside other runs), so the iteration count is the measure: the
+trapezoidal rule takes 1.36 times fewer than gear, at the same edges to about
+10 ps. The damped trapezoidal rule and the looser tolerance move pre_n by
+more than a tenth of the precharge margin (88.7 ps at sf_cold) and are not
+used.
+
+2.7 Power-down and method of the wake bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``macro_wake`` judges the release and the first accesses after a wake, not
+retention, which ``macro_rw`` judges after 1 us. Its two power-downs are
+300 ns (30 cycles) instead of 1 us. In the CI run of 15ef5de (1 us deck,
+ss_cold, -40 C, the slowest discharge) the gated rails stood at 0.63 mV
+(vvp) and 0.12 mV (vvc) 300 ns after the entry, against 0.07 mV and
+0.03 mV after 1 us. The level 0.1 ns before wake, which the bench now prints
+as rail_pd_mv, is 2.8 mV to 3.0 mV with either length: it is the kick of the
+two idle clock edges ahead of the wake on vvc, not a remnant of the
+discharge.
+
+The bench also runs gear instead of the trapezoidal rule, as it enters two
+power-downs and the trapezoidal rule stopped at ``macro_rw``'s entry at
+fs_hot (2.6). Runs with ``signoff sim`` outside CI, extracted column, the
+netlists of 1d16612, several runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 18 16 16
+
+   * - Point
+     - Deck
+     - Release
+     - Wake
+     - Points / CPU s
+   * - ss_cold, -40 C
+     - 1 us, trapezoidal (CI of 15ef5de)
+     - 4.830 ns
+     - 19.154 ns
+     - 4307 / 1445
+   * - ss_cold, -40 C
+     - 300 ns, trapezoidal
+     - 4.805 ns
+     - 19.154 ns
+     - 2907 / 881
+   * - ss_cold, -40 C
+     - 300 ns, gear (in use)
+     - 4.811 ns
+     - 19.161 ns
+     - --
+   * - ff_hot, 85 C
+     - 1 us, trapezoidal
+     - 2.864 ns
+     - 17.547 ns
+     - 4389 / 1062
+   * - ff_hot, 85 C
+     - 300 ns, trapezoidal
+     - 2.867 ns
+     - 17.544 ns
+     - 2984 / 895
+   * - ff_hot, 85 C
+     - 300 ns, gear (in use)
+     - 2.866 ns
+     - 17.547 ns
+     - 3899 / 1079
+   * - fs_hot, 85 C
+     - 300 ns, gear (in use)
+     - 4.621 ns
+     - 18.622 ns
+     - 3716 / 1090
+
+Every read was right in each run. Release moves by at most 19 ps and wake by
+at most 7 ps, against margins of 0.92 ns and 0.85 ns at ss_cold (a tenth:
+92 ps and 85 ps). The shorter power-downs save a third of the points but
+only a fifth of the CPU time, as a point of power-down costs fewer
+iterations than one after a wake; gear takes that back, so the wake bench
+costs about what it did, without the risk of a stall.
+
+2.8 Trim search from the table's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim search ran every code from 3 down to the first miss, three or four
+75 ns decks a point. It now starts at the trim table's code, goes down while
+the split reaches 100 mV and up while it misses, which gives the same pick
+where the split grows with the code, and it leaves a code unrun, as a miss,
+where the run above it predicts a split at least 10 mV below 100 mV
+(``benches/trim.py``, predicted_splits). Code 3 runs at the slow process,
+where trim_headroom judges its split, and elsewhere only where the search
+climbs to it.
+
+The prediction rests on the bitlines not depending on the code until sae
+rises: the code only picks the tap of the sense-enable chain that drives sae
+through one pass gate and two buffers. A lower code's sae is its tap plus the
+extra delay that driving the multiplexer adds to a tap, plus the
+multiplexer's delay, both read from the run: the picked tap's lateness
+against a run of a higher code, or, in a run of code 2 alone, the lateness
+of its stage pair against the pair before it (11.9 ps at ff_hot, 1.08 V,
+85 C, both ways). The last tap has no stage after it and is 7 ps faster
+through the multiplexer, so a run of code 3 predicts nothing.
+
+The trim decks with the tap nodes saved (otherwise the decks of 1d16612, the
+figures of every code the same to the printed digit as in the CI run of
+15ef5de), every code run, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Point
+     - Code
+     - Predicted
+     - Measured
+     - Predicted from
+   * - ff_hot, 1.32 V, 85 C
+     - 1
+     - 104.48 mV
+     - 101.28 mV
+     - code 2 alone
+   * - ff_hot, 1.32 V, 85 C
+     - 0
+     - 34.47 mV
+     - 32.55 mV
+     - code 1 with code 2
+   * - ff_hot, 1.08 V, 85 C
+     - 1
+     - 86.95 mV
+     - 85.46 mV
+     - code 2 alone
+   * - ss_cold, 1.08 V, 85 C
+     - 1
+     - 51.76 mV
+     - 51.03 mV
+     - code 2 alone
+   * - tt, 1.2 V, -40 C
+     - 1
+     - 81.00 mV
+     - 80.31 mV
+     - code 2 alone
+
+Each prediction reads 0.7 mV to 3.2 mV high. A prediction that reads high
+can only make a code run that need not, so the bench stops leaving codes
+unrun at a point where a run code's split comes out more than 3 mV above its
+prediction, and prints prediction_error_mv wherever a predicted code ran.
+By the splits of the CI run of 15ef5de and these errors, the search should
+run 26 decks over the 19 points instead of 64 (one at tt, sf_cold and
+fs_hot, two at ss_cold, codes 2 and 3, and at ff_hot, codes 2 and 1), with
+the same pick at every point; the CI run of the commit that made this change
+is the check (README section 7).

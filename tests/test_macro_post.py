@@ -358,7 +358,13 @@ def wake_bench_table(plan, release_ns, read_ns, flips=()):
             level = (cycle.expect >> bit) & 1 ^ ((index, bit) in flips)
             changes.append((plan.edge(index) + read_ns[wake_index], VDD * level))
         table[f"v(dout{bit})"] = steps(times, 0, changes)
+    for rail, held in (("xdut.vvp", RAIL_HELD_V[0]), ("xdut.vvc", RAIL_HELD_V[1])):
+        changes = [(fall + 0.1, held) for fall in plan.wake_falls] + [(rise + 1.0, VDD) for rise in plan.wake_rises]
+        table[f"v({rail})"] = steps(times, VDD, changes)
     return table
+
+
+RAIL_HELD_V = (0.0012, 0.0005)   # vvp and vvc in power-down
 
 
 def wake_bench_plan(monkeypatch):
@@ -378,6 +384,7 @@ def test_wake_bench_known_answer(monkeypatch):
     assert figures["wake_ns"] == pytest.approx(first, abs=0.03)
     assert figures["release_ns"] == pytest.approx(4.0, abs=0.03)
     assert figures["errors"] == 0
+    assert figures["rail_pd_mv"] == pytest.approx(1.2, abs=0.01)
 
 
 @pytest.mark.parametrize("release, read, worst_release, worst_wake", [
@@ -399,7 +406,7 @@ def test_wake_bench_counts_wrong_bits_and_times_the_next_good_read(monkeypatch):
     assert figures["wake_ns"] == pytest.approx(sequence.WAKE_TO_ACCESS_NS + 2 * sequence.PERIOD_NS + 2.0, abs=0.03)
 
 
-@pytest.mark.parametrize("node", ["v(xdut.hold)", "v(dout7)", "v(wake)"])
+@pytest.mark.parametrize("node", ["v(xdut.hold)", "v(dout7)", "v(wake)", "v(xdut.vvc)"])
 def test_wake_bench_without_a_column_fails(monkeypatch, node):
     plan = wake_bench_plan(monkeypatch)
     table = wake_bench_table(plan, (4.0, 3.0), (2.0, 1.0))

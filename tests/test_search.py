@@ -55,58 +55,67 @@ def test_threshold_rejects_garbled_input(low, high, answer):
 # -----------------------------------------------------------------------------
 # Trim
 # -----------------------------------------------------------------------------
-def descent(splits, down_to=None):
-    """The pick and the codes run, in order."""
+def settled(splits, start, skipped=None):
+    """The pick and the codes run, in order; skipped lists the codes that skip() names."""
     ran = []
 
     def split(code):
         ran.append(code)
         return splits[code]
-    return search.descend(list(splits), split, down_to=down_to), ran
+    skip = None if skipped is None else (lambda code: code in skipped)
+    return search.from_table(list(splits), split, start, skip=skip), ran
 
 
-def test_descent_stops_at_the_first_miss_and_picks_the_code_above():
-    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}) == (2, [3, 2, 1])
+def test_search_runs_down_from_the_table_code_to_the_first_miss():
+    assert settled({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, 2) == (2, [2, 1])
+    assert settled({0: 60.0, 1: 105.0, 2: 130.0, 3: 170.0}, 2) == (1, [2, 1, 0])
+    assert settled({0: 101.0, 1: 150.0, 2: 200.0, 3: 250.0}, 3) == (0, [3, 2, 1, 0])
 
 
-def test_descent_runs_on_to_a_lower_table_code():
-    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, down_to=0) == (2, [3, 2, 1, 0])
-    assert descent({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, down_to=3) == (2, [3, 2, 1])
+def test_search_runs_up_from_a_table_code_that_misses():
+    assert settled({0: 40.0, 1: 60.0, 2: 95.0, 3: 130.0}, 2) == (3, [2, 3])
+    assert settled({0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}, 1) == (3, [1, 2, 3])
 
 
-def test_descent_ignores_a_lower_code_that_passes_again():
-    assert descent({0: 120.0, 1: 95.0, 2: 130.0, 3: 150.0}) == (2, [3, 2, 1])
-    assert descent({0: 120.0, 1: 95.0, 2: 130.0, 3: 150.0}, down_to=0) == (2, [3, 2, 1, 0])
+def test_search_takes_exactly_the_target():
+    assert settled({0: 99.9, 1: 100.0}, 1) == (1, [1, 0])
+    assert settled({0: 99.9, 1: 100.0}, 0) == (1, [0, 1])
 
 
-def test_descent_takes_exactly_the_target():
-    assert descent({0: 99.9, 1: 100.0}) == (1, [1, 0])
+def test_a_skipped_code_counts_as_a_miss_without_a_run():
+    assert settled({0: 60.0, 1: 85.0, 2: 130.0, 3: 170.0}, 2, skipped={1, 0}) == (2, [2])
+    assert settled({0: 60.0, 1: 105.0, 2: 130.0, 3: 170.0}, 2, skipped={0}) == (1, [2, 1])
 
 
-def test_every_code_passing_picks_the_shortest():
-    assert descent({0: 101.0, 1: 150.0, 2: 200.0, 3: 250.0}, down_to=3) == (0, [3, 2, 1, 0])
+def test_a_skipped_code_that_would_pass_moves_the_pick_up():
+    assert settled({0: 60.0, 1: 101.0, 2: 130.0, 3: 170.0}, 2, skipped={1}) == (2, [2])
 
 
-def test_longest_code_missing_picks_the_longest():
-    assert descent({0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}, down_to=3) == (3, [3])
-    assert descent({0: 40.0, 1: 60.0, 2: 80.0, 3: 99.0}, down_to=1) == (3, [3, 2, 1])
+def test_skip_is_not_asked_on_the_way_up():
+    assert settled({0: 40.0, 1: 60.0, 2: 95.0, 3: 130.0}, 2, skipped={3}) == (3, [2, 3])
+
+
+@pytest.mark.parametrize("answer", [None, 1, "yes"])
+def test_a_garbled_skip_decision_fails(answer):
+    with pytest.raises(search.SearchError):
+        search.from_table([0, 1], lambda code: 150.0, 1, skip=lambda code: answer)
 
 
 @pytest.mark.parametrize("splits", [{0: 50.0, 1: "wide"}, {0: 50.0, 1: float("nan")}, {0: 50.0, 1: None}])
-def test_descent_rejects_garbled_splits(splits):
+def test_search_rejects_garbled_splits(splits):
     with pytest.raises(search.SearchError):
-        descent(splits)
+        settled(splits, 1)
 
 
-def test_descent_fails_where_a_run_fails():
+def test_search_fails_where_a_run_fails():
     def split(code):
         raise RuntimeError("ngspice failed")
     with pytest.raises(search.SearchError, match="failed"):
-        search.descend([0, 1], split)
+        search.from_table([0, 1], split, 1)
 
 
-def test_descent_needs_codes_and_a_known_table_code():
+def test_search_needs_codes_and_a_known_table_code():
     with pytest.raises(search.SearchError):
-        search.descend([], lambda code: 150.0)
+        search.from_table([], lambda code: 150.0, 0)
     with pytest.raises(search.SearchError):
-        search.descend([0, 1, 2, 3], lambda code: 150.0, down_to=4)
+        search.from_table([0, 1, 2, 3], lambda code: 150.0, 4)

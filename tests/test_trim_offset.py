@@ -176,6 +176,139 @@ def test_results_need_the_tables_code_to_have_run():
 
 
 # -----------------------------------------------------------------------------
+# Splits predicted for the codes below a run
+# -----------------------------------------------------------------------------
+# A run of code 2: taps 0.60, 0.70 and 0.90 ns after the edge, its own tap
+# 0.82 ns, 20 ps later than the 0.80 ns of the run of code 3, and sae 0.25 ns
+# after it. Code 1 would fire at 0.70 + 0.02 + 0.25 = 0.97 ns, code 0 at 0.87.
+LOW_TAPS_NS = {0: 0.60, 1: 0.70, 2: 0.82, 3: 0.90}
+HIGH_TAPS_NS = {0: 0.60, 1: 0.70, 2: 0.80, 3: 0.90}
+
+
+def tap_table(slopes, taps, sae_ns):
+    """A run whose falling bitline leaves the precharge level at 0.5 ns at slopes[k] mV/ns in read k."""
+    plan = trim.plan()
+    times = numpy.arange(0, plan.stop_ns + 0.005, 0.005) * NS
+    table = {"time": times}
+    bl, blb = numpy.full(times.shape, VDD), numpy.full(times.shape, VDD)
+    sae, waves = [], {code: [] for code in taps}
+    order = 0
+    for index, cycle in enumerate(plan.cycles):
+        if cycle.expect is None:
+            continue
+        edge = plan.edge(index)
+        sae += [(edge + sae_ns, VDD), (edge + 5.5, 0)]
+        for code, delay in taps.items():
+            waves[code] += [(edge + delay, VDD), (edge + 5.4, 0)]
+        falling = blb if cycle.expect else bl
+        window = (times >= (edge + 0.5) * NS) & (times < (edge + 5) * NS)
+        falling[window] = VDD - slopes[order] / 1000 * (times[window] / NS - edge - 0.5)
+        order += 1
+    table["v(sae)"] = sharp_steps(times, sae)
+    for code, changes in waves.items():
+        table[f"v({trim.TAPS[code]})"] = sharp_steps(times, changes)
+    table["v(bl)"], table["v(blb)"] = bl, blb
+    return table, plan
+
+
+def sharp_steps(times, changes):
+    """Steps of 10 ps centred on each change, so a 50% crossing falls on the change."""
+    values = numpy.zeros(times.shape)
+    for time, level in sorted(changes):
+        ramp = numpy.clip((times / NS - time) / 0.01 + 0.5, 0, 1)
+        values = values + (level - values) * ramp
+    return values
+
+
+def tap_runs(slopes, high_tap_ns=0.80):
+    low, plan = tap_table(slopes, LOW_TAPS_NS, 1.07)
+    high, _ = tap_table(slopes, {**HIGH_TAPS_NS, 2: high_tap_ns}, 1.12)
+    return low, high, plan
+
+
+@pytest.mark.parametrize("slopes", [(120, 100, 140, 110), (140, 110, 120, 100)])
+def test_prediction_reads_the_split_at_each_lower_codes_sense_time(slopes):
+    low, high, plan = tap_runs(slopes)
+    # the load's delay from the stage pairs is 0.12 - 0.10 ns; the least
+    # slope is 100 mV/ns, from 0.5 ns to 0.97 ns and to 0.87 ns
+    assert trim.predicted_splits(low, 2, plan, VDD) == pytest.approx({1: 47.0, 0: 37.0}, abs=0.5)
+
+
+def test_prediction_takes_the_loads_delay_from_a_higher_run():
+    low, high, plan = tap_runs((100, 100, 100, 100), high_tap_ns=0.79)
+    # the picked tap is 30 ps later than in the higher run
+    assert trim.predicted_splits(low, 2, plan, VDD, high) == pytest.approx({1: 48.0, 0: 38.0}, abs=0.5)
+
+
+def test_a_run_of_the_last_tap_or_of_a_low_tap_alone_predicts_nothing():
+    low, high, plan = tap_runs((100, 100, 100, 100))
+    assert trim.predicted_splits(high, 3, plan, VDD) == {}
+    assert trim.predicted_splits(low, 1, plan, VDD) == {}
+    assert trim.predicted_splits(low, 0, plan, VDD, high) == {}
+
+
+def test_prediction_without_a_tap_fails():
+    low, high, plan = tap_runs((100, 100, 100, 100))
+    del low[f"v({trim.TAPS[1]})"]
+    with pytest.raises(macro_post.MeasureError):
+        trim.predicted_splits(low, 2, plan, VDD)
+
+
+def test_prediction_past_the_runs_own_sense_time_fails():
+    low, high, plan = tap_runs((100, 100, 100, 100), high_tap_ns=0.60)
+    with pytest.raises(macro_post.MeasureError):
+        trim.predicted_splits(low, 2, plan, VDD, high)
+
+
+def test_results_leave_out_the_last_code_where_it_did_not_run():
+    values = printed(trim.results({2: figure(120, 124, 120), 1: figure(80, 80, 83)}, 2, 2))
+    assert "split_top_mv" not in values and values["table_split_mv"] == 120
+
+
+class FakeSkipper(trim.Skipper):
+    """A skipper whose runs predict the given splits."""
+
+    def __init__(self, predictions):
+        super().__init__(trim.plan(), VDD)
+        self.given = predictions
+
+    def ran(self, code, split, table=None):
+        saved, trim.predicted_splits = trim.predicted_splits, lambda table, code, *rest: self.given.get(code, {})
+        try:
+            super().ran(code, split, table)
+        finally:
+            trim.predicted_splits = saved
+
+
+def test_skipper_leaves_a_code_unrun_only_where_a_run_predicts_it_low():
+    skipper = FakeSkipper({2: {1: 62.0, 0: 20.0}})
+    skipper.ran(3, 170.0)
+    assert skipper(2) is False and skipper(1) is False     # a run of the last tap predicts nothing
+    skipper.ran(2, 121.0)
+    assert skipper(1) is True and skipper.skipped == {1: 62.0}
+    values = printed(trim.results({3: figure(170, 170, 171), 2: figure(121, 121, 122)}, 2, 2, skipper))
+    assert values["predicted_code1_mv"] == 62.0 and "prediction_error_mv" not in values
+
+
+@pytest.mark.parametrize("prediction, skipped", [(89.9, True), (90.0, False), (101.0, False)])
+def test_skipper_runs_a_code_predicted_near_the_target(prediction, skipped):
+    skipper = FakeSkipper({2: {1: prediction}})
+    skipper.ran(3, 170.0)
+    skipper.ran(2, 120.0)
+    assert skipper(1) is skipped
+
+
+@pytest.mark.parametrize("measured, skipped", [(70.0, True), (91.5, True), (97.5, True), (98.5, False), (120.0, False)])
+def test_skipper_runs_every_code_after_a_split_above_its_prediction(measured, skipped):
+    skipper = FakeSkipper({2: {1: 95.0, 0: 40.0}, 1: {0: 40.0}})
+    skipper.ran(3, 200.0)
+    skipper.ran(2, 150.0)
+    skipper.ran(1, measured)
+    assert skipper.errors == [pytest.approx(measured - 95.0)]
+    assert skipper(0) is skipped
+
+
+# -----------------------------------------------------------------------------
 # Offset decisions
 # -----------------------------------------------------------------------------
 def test_decision_commands_hold_the_difference_about_the_common_level():

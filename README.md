@@ -173,13 +173,17 @@ The sense-enable delay is set by the static pins trim1 and trim0 (code 0 to
 code for its whole range of supply and temperature.
 
 The trim procedure runs the trim search on the part at 1.08 V at -40 C and at
-85 C and takes the larger of the two codes. The search runs the codes from 3
-down, each in its own simulation of the far-row read path, and stops at the
-first code whose split is below 100 mV; the code above it is its pick. At
-each code the far row is read as 1 and as 0, each read after a write of the
-inverse word to row 1 with din changing to the word read, and read once more;
-the split of a code is the least of its four reads, and its access time the
-slower of the two reads that move dout. Offset is measured without trim.
+85 C and takes the larger of the two codes. The search starts at the trim
+table's code, each code in its own simulation of the far-row read path. Where
+the split reaches 100 mV it goes down a code at a time until one misses, and
+the last code that reached 100 mV is its pick; where the split misses it goes
+up until one reaches it. A code below a run is left unrun, as a miss, where
+that run predicts its split at least 10 mV below 100 mV (`doc/solver.rst`
+2.8). At each code the far row is read as 1 and as 0, each read after a
+write of the inverse word to row 1 with din changing to the word read, and
+read once more; the split of a code is the least of its four reads, and its
+access time the slower of the two reads that move dout. Offset is measured
+without trim.
 
 `benches/trim_codes.csv` holds the procedure's code for each process, and
 the benches run at it. Every point at which the trim bench runs judges the
@@ -231,8 +235,8 @@ Set-up on a fresh machine, then the build:
     make all
 
 The main job, the trim search and read access of the far row at the typical
-corner, prints the chosen code, split and access time in about a quarter of
-an hour. It exits 0 when the simulation ran, and non-zero when it failed or
+corner, prints the chosen code, split and access time in about five
+minutes (one deck, code 2). It exits 0 when the simulation ran, and non-zero when it failed or
 left no figures; whether the figures meet their rows is for `make check`:
 
     make read-path
