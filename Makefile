@@ -81,8 +81,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -q tests
 
+# The configurations run side by side, so the short ones fill the cores that
+# the first and longest leaves idle at its end. The first prints as it runs;
+# each other one's log is printed whole once it has ended. Any failure fails
+# the target.
 check: test layout-rules
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@first=$(firstword $(CONFIGS)); \
+	for config in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	echo "signoff run $$first"; signoff run $$first; status=$$?; wait; \
+	for config in $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

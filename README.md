@@ -247,7 +247,8 @@ the wide-metal spacing rules) on it:
     make layout layout-rules
 
 The tests, the project's own and then `signoff run` whole on each
-configuration in `signoff/`:
+configuration in `signoff/`, the configurations side by side (the first
+prints as it runs, the others' logs follow it):
 
     make check
 
