@@ -13,11 +13,7 @@ import os
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
-POWER_DOWN_CYCLES = 100    # 1 us, the retention row's power-down
-# The wake bench's power-downs are 300 ns: the gated rails are below 1 mV
-# by then at every corner (0.63 mV at ss_cold, -40 C, against 0.07 mV after
-# 1 us), so each wake starts from the state of a long power-down (doc/solver.rst 2.7).
-WAKE_POWER_DOWN_CYCLES = 30
+POWER_DOWN_CYCLES = 100    # 1 us
 WAKE_TO_ACCESS_NS = 6.25
 RESET_PULSE_NS = 7.0        # shortest rst_n pulse of the pin rules
 LOW_PHASE_LEAD_NS = 2.5    # wake 7.5 ns after a rising edge, in the low phase
@@ -72,8 +68,8 @@ def reads(words, group, addresses=None):
     return [Cycle(ce=1, we=0, addr=address, expect=word, group=group) for address, word in zip(addresses, words)]
 
 
-def power_down(plan, wake_lead_ns, during_read=None, length=POWER_DOWN_CYCLES):
-    """wake low for length cycles with the clock stopped, then high wake_lead_ns ahead of an edge.
+def power_down(plan, wake_lead_ns, during_read=None):
+    """wake low for 1 us with the clock stopped, then high wake_lead_ns ahead of an edge.
 
     Entry comes 2 ns after an idle edge, or 2 ns into a read of the given
     address, whose data is then not judged. The clock runs again for two idle
@@ -85,7 +81,7 @@ def power_down(plan, wake_lead_ns, during_read=None, length=POWER_DOWN_CYCLES):
     cycles.append(Cycle() if during_read is None else Cycle(ce=1, addr=during_read, interrupted=True))
     entry = len(cycles) - 1
     plan.wake_falls.append(plan.edge(entry) + 2.0)
-    for _ in range(length - 2):
+    for _ in range(POWER_DOWN_CYCLES - 2):
         cycles.append(Cycle(clock=False))
     cycles.append(Cycle())
     cycles.append(Cycle())
@@ -180,7 +176,7 @@ def wake_leads():
 
 
 def macro_wake():
-    """Two wakes from 300 ns of power-down, each followed at once by accesses.
+    """Two wakes from 1 us of power-down, each followed at once by accesses.
 
     The first wake rises WAKE_TO_ACCESS_NS ahead of the edge that writes the
     inverse of word 3 (0x5555), which is read back at the next edge, followed
@@ -194,11 +190,11 @@ def macro_wake():
     first, second = wake_leads()
     words = [checkerboard(a) for a in range(16)]
     plan = Plan("macro_wake", [Cycle()])
-    power_down(plan, first, length=WAKE_POWER_DOWN_CYCLES)
+    power_down(plan, first)
     words[3] ^= 0xFFFF
     plan.cycles += writes([words[3]], "", [3])
     plan.cycles += reads([words[3], words[6]], "errors", [3, 6])
-    power_down(plan, second, during_read=5, length=WAKE_POWER_DOWN_CYCLES)
+    power_down(plan, second, during_read=5)
     plan.cycles += reads([words[5]], "errors", [5])
     words[9] ^= 0xFFFF
     plan.cycles += writes([words[9]], "", [9])

@@ -360,20 +360,19 @@ used.
 2.7 Power-down and method of the wake bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``macro_wake`` judges the release and the first accesses after a wake, not
-retention, which ``macro_rw`` judges after 1 us. Its two power-downs are
-300 ns (30 cycles) instead of 1 us. In the CI run of 15ef5de (1 us deck,
+``macro_wake`` runs gear instead of the trapezoidal rule, as it enters two
+power-downs and the trapezoidal rule stopped at ``macro_rw``'s entry at
+fs_hot (2.6). It now prints the level of the gated rails 0.1 ns before each
+wake (rail_pd_mv, no row).
+
+A shorter power-down was tried: 300 ns (30 cycles) instead of the 1 us that
+the bench's plan gives each wake. In the CI run of 15ef5de (1 us deck,
 ss_cold, -40 C, the slowest discharge) the gated rails stood at 0.63 mV
 (vvp) and 0.12 mV (vvc) 300 ns after the entry, against 0.07 mV and
-0.03 mV after 1 us. The level 0.1 ns before wake, which the bench now prints
-as rail_pd_mv, is 2.8 mV to 3.0 mV with either length: it is the kick of the
-two idle clock edges ahead of the wake on vvc, not a remnant of the
-discharge.
-
-The bench also runs gear instead of the trapezoidal rule, as it enters two
-power-downs and the trapezoidal rule stopped at ``macro_rw``'s entry at
-fs_hot (2.6). Runs with ``signoff sim`` outside CI, extracted column, the
-netlists of 1d16612, several runs sharing the machine:
+0.03 mV after 1 us; the level 0.1 ns before wake is 2.8 mV to 3.0 mV with
+either length, the kick of the two idle clock edges ahead of the wake on
+vvc. Runs with ``signoff sim`` outside CI, extracted column, the netlists
+of 1d16612, several runs sharing the machine:
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +394,7 @@ netlists of 1d16612, several runs sharing the machine:
      - 19.154 ns
      - 2907 / 881
    * - ss_cold, -40 C
-     - 300 ns, gear (in use)
+     - 300 ns, gear
      - 4.811 ns
      - 19.161 ns
      - --
@@ -410,22 +409,22 @@ netlists of 1d16612, several runs sharing the machine:
      - 17.544 ns
      - 2984 / 895
    * - ff_hot, 85 C
-     - 300 ns, gear (in use)
+     - 300 ns, gear
      - 2.866 ns
      - 17.547 ns
      - 3899 / 1079
    * - fs_hot, 85 C
-     - 300 ns, gear (in use)
+     - 300 ns, gear
      - 4.621 ns
      - 18.622 ns
      - 3716 / 1090
 
-Every read was right in each run. Release moves by at most 19 ps and wake by
-at most 7 ps, against margins of 0.92 ns and 0.85 ns at ss_cold (a tenth:
-92 ps and 85 ps). The shorter power-downs save a third of the points but
-only a fifth of the CPU time, as a point of power-down costs fewer
-iterations than one after a wake; gear takes that back, so the wake bench
-costs about what it did, without the risk of a stall.
+Every read was right in each run. Release moved by at most 25 ps and wake by
+at most 7 ps, against margins of 0.92 ns and 0.85 ns at ss_cold. The
+shorter power-down saves a third of the points but only a sixth of the CPU
+time, as a point of power-down costs fewer iterations than one after a
+wake, so the bench keeps the 1 us of its plan. Gear takes about 1.2 times
+the CPU time of the trapezoidal rule here (ff_hot, 300 ns).
 
 2.8 Trim search from the table's code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

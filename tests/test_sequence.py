@@ -128,11 +128,11 @@ def test_wake_plan_writes_at_exactly_t_wake_and_reads_at_the_first_edge_after_a_
     assert write.din != sequence.checkerboard(3)
 
 
-def test_wake_plan_holds_300_ns_of_power_down_before_each_wake(monkeypatch):
+def test_wake_plan_holds_1_us_of_power_down_before_each_wake(monkeypatch):
     monkeypatch.delenv(sequence.WAKE_LEAD_VARIABLE, raising=False)
     plan = sequence.macro_wake()
     lengths = [rise - fall for fall, rise in zip(plan.wake_falls, plan.wake_rises)]
-    assert lengths == pytest.approx([300 - 2 + 10 - sequence.WAKE_TO_ACCESS_NS, 300 - 2 + 10 - sequence.LOW_PHASE_LEAD_NS])
+    assert lengths == pytest.approx([1000 - 2 + 10 - sequence.WAKE_TO_ACCESS_NS, 1000 - 2 + 10 - sequence.LOW_PHASE_LEAD_NS])
 
 
 def test_retention_plan_holds_1_us_of_power_down():
