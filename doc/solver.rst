@@ -19,14 +19,13 @@ in their own decks, where a later ``.options`` line overrides it:
    * - Bench
      - Setting
      - Reason
-   * - ``macro_rw``, ``macro_wake``
+   * - ``macro_rw``
      - gear, ``reltol = 1e-4``, KLU
-     - the trapezoidal rule stopped at ``macro_rw``'s power-down entry at
-       fs_hot (2.6), and both decks enter power-downs (2.7)
-   * - ``macro_power``
+     - the trapezoidal rule stopped at the power-down entry at fs_hot (2.6)
+   * - ``macro_wake``, ``macro_power``
      - trapezoidal, ``reltol = 1e-4``, KLU
-     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1); it
-       has no power-down
+     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1); the
+       wake bench ran through its power-downs at all ten points (2.7)
    * - ``macro_leakage``
      - gear, ``reltol = 1e-4``, KLU
      - a flat power-down, where the method makes no difference
@@ -315,7 +314,11 @@ keeps 1 ns.
 ``macro_rw`` runs gear at ``reltol = 1e-4`` again, since the trapezoidal
 rule stopped at the power-down entry at fs_hot (``doc/failures.rst`` 6.9).
 By 2.1 gear costs it about 1.4 to 1.5 times the CPU time of the trapezoidal
-rule and reads 6 ps to 11 ps earlier.
+rule and reads 6 ps to 11 ps earlier. The trapezoidal rule was tried once
+more on the whole deck of 1d16612 at the five corners (``signoff sim``
+outside CI): at fs_hot it stopped again with 'timestep too small' on vdd at
+544.8 ns, 2.8 ns after the power-down entry; the other four corners were
+stopped unfinished once that was seen.
 
 A first cut of 150 ns of ``macro_rw`` at fs_hot (the deck of 15ef5de, run
 with ngspice by hand, one thread each, with ``rusage all``) gave:
@@ -360,10 +363,40 @@ used.
 2.7 Power-down and method of the wake bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``macro_wake`` runs gear instead of the trapezoidal rule, as it enters two
-power-downs and the trapezoidal rule stopped at ``macro_rw``'s entry at
-fs_hot (2.6). It now prints the level of the gated rails 0.1 ns before each
-wake (rail_pd_mv, no row).
+``macro_wake`` enters two power-downs, where the trapezoidal rule stopped
+``macro_rw`` at fs_hot (2.6). It was run with the trapezoidal rule at all ten
+of its points on the netlists of 1d16612 (``signoff sim`` outside CI,
+several runs sharing the machine; ss_cold and tt at -40 C and tt at 85 C in
+the CI run of 15ef5de, the same deck): every run ended, with no read wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Point
+     - Release
+     - Wake
+   * - ss_cold, -40 C / 85 C
+     - 4.830 / 5.477 ns
+     - 19.154 / 19.229 ns
+   * - sf_cold, -40 C / 85 C
+     - 4.090 / 4.572 ns
+     - 18.484 / 18.531 ns
+   * - fs_hot, -40 C / 85 C
+     - 4.108 / 4.658 ns
+     - 18.549 / 18.617 ns
+   * - tt, -40 C / 85 C
+     - 3.24 / 3.77 ns
+     - 18.01 / 18.13 ns
+   * - ff_hot, -40 C / 85 C
+     - 2.439 / 2.864 ns
+     - 17.419 / 17.547 ns
+
+So the bench keeps the trapezoidal rule, which takes about 1.2 times less
+CPU time than gear on it (ff_hot, 85 C, below). A stall, were a change of
+the netlists to bring one, would stop its run with an error and fail CI,
+and the bench would then go to gear. It now prints the level of the gated
+rails 0.1 ns before each wake (rail_pd_mv, no row).
 
 A shorter power-down was tried: 300 ns (30 cycles) instead of the 1 us that
 the bench's plan gives each wake. In the CI run of 15ef5de (1 us deck,
@@ -423,7 +456,7 @@ Every read was right in each run. Release moved by at most 25 ps and wake by
 at most 7 ps, against margins of 0.92 ns and 0.85 ns at ss_cold. The
 shorter power-down saves a third of the points but only a sixth of the CPU
 time, as a point of power-down costs fewer iterations than one after a
-wake, so the bench keeps the 1 us of its plan. Gear takes about 1.2 times
+wake, so the bench keeps the 1 us of its plan. Gear took about 1.2 times
 the CPU time of the trapezoidal rule here (ff_hot, 300 ns).
 
 2.8 Trim search from the table's code
