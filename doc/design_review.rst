@@ -396,7 +396,7 @@ keep every block, port and interface of the plan: the release chain of
 the load enable of din_q change, and the trim table becomes one code a
 process. No plan review was run for them, because the architecture is
 unchanged. Figures are from the runs named in the last column (CI run of
-15ef5de unless another run is named), all on the extracted column.
+031b2cd unless another run is named), all on the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -489,12 +489,13 @@ unchanged. Figures are from the runs named in the last column (CI run of
      - high
      - The CI run of 080f711 took 358 CPU minutes, so a 2-core machine
        would need about 180 minutes.
-     - Not met. The trim search now runs one 75 ns deck a code from code 3
-       down (225 ns at a point where three codes run, against 290 ns for
-       the deck of every code before), macro_rw
-       lost its second power-down to macro_wake, and a larger step in
-       macro_wake's power-down stalled (``doc/solver.rst`` 2.5). The new
-       wake bench (ten points) and the four trim points at 1.08 V add more
-       than that saves: the CI run of 15ef5de had used 662 CPU minutes
-       before it had finished, beside other runs (README section 7).
+     - Not met. The trim search starts at the table's code and leaves a
+       code unrun where the run above predicts it 10 mV short of 100 mV:
+       26 decks of 75 ns over the 19 points instead of 64
+       (``doc/solver.rst`` 2.8), macro_rw lost its second power-down to
+       macro_wake, and the two configurations of ``make check`` run side by
+       side. macro_rw on gear (the trapezoidal rule stops at its power-down
+       entry at fs_hot, 2.6) and the ten points of the wake bench outweigh
+       that: the CI run of 031b2cd took 784 CPU minutes in 102 minutes on
+       8 cores (README section 7).
      - README section 7; ``signoff/pending`` (ci_cpu_time)

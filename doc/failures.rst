@@ -588,9 +588,9 @@ named in each.
    corners ran (tt and ff_hot with 0 errors). ``macro_rw`` had run the
    trapezoidal rule since 891bcb0, and gear at ``reltol = 1e-4``, the
    header's method, had run it at every corner before then. It runs gear
-   again. The fix was not run to its end before it was committed: a run of
-   the same deck with gear was started outside CI and had not reached the
-   entry when this was written, so the next CI run is its first test.
+   again. In the CI run of 031b2cd gear ran ``macro_rw`` through the entry
+   at every corner with 0 errors; the trapezoidal rule, tried once more on
+   that deck, stopped at fs_hot at the same time (``doc/solver.rst`` 2.6).
 
 6.10 A short reset left a runt on the data reset at ss_cold
    In the CI run of 15ef5de ``macro_rw`` at ss_cold gave no figures: the
@@ -603,4 +603,5 @@ named in each.
    the deck of that run re-run to 125 ns by hand (ngspice, gear) took
    rst_data_n to 0 V, cleared the address, and gave a reset margin of
    871 ps. The shortest rst_n pulse of the pin rules is now 7 ns, and the
-   bench's resets last 7 ns.
+   bench's resets last 7 ns; in the CI run of 031b2cd the reset margin was
+   871.2 ps at ss_cold and at least 571.5 ps at every corner.

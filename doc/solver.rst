@@ -524,8 +524,10 @@ Each prediction reads 0.7 mV to 3.2 mV high. A prediction that reads high
 can only make a code run that need not, so the bench stops leaving codes
 unrun at a point where a run code's split comes out more than 3 mV above its
 prediction, and prints prediction_error_mv wherever a predicted code ran.
-By the splits of the CI run of 15ef5de and these errors, the search should
-run 26 decks over the 19 points instead of 64 (one at tt, sf_cold and
-fs_hot, two at ss_cold, codes 2 and 3, and at ff_hot, codes 2 and 1), with
-the same pick at every point; the CI run of the commit that made this change
-is the check (README section 7).
+In the CI run of 031b2cd the search ran 26 decks over the 19 points instead
+of 64 (one at tt, sf_cold and fs_hot, two at ss_cold, codes 2 and 3, and at
+ff_hot, codes 2 and 1, one at ff_hot at 1.08 V and 85 C), with the same pick
+at every point as the CI run of 15ef5de and each split of a code that ran the
+same to the printed digit (README section 4). The predictions there read
+1.2 mV to 3.2 mV high where the predicted code ran (ff_hot), and trim took
+159 CPU minutes (README section 7).

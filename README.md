@@ -42,20 +42,20 @@ a read.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit 15ef5de on 2026-12-26 (`signoff run signoff/sram16x16.toml` inside
-`.ci/run`), whose netlists and benches the later commits keep. Every bench
-simulates the drawn and extracted bit column (section 2.1), its capacitors
-scaled with the kit's capacitor corner, in the schematic of the rest of the
-macro, where the kit's cparasitic stand in as estimated wire loads;
-bitcell_snm simulates the bitcell's schematic. Rows still open stand in
-`signoff/pending`.
+commit 031b2cd on 2026-12-26 and 27 (`signoff run signoff/sram16x16.toml`
+inside `.ci/run`, on a clean clone with an empty HOME); the later commits
+change only the records. Every bench simulates the drawn and extracted bit
+column (section 2.1), its capacitors scaled with the kit's capacitor corner,
+in the schematic of the rest of the macro, where the kit's cparasitic stand
+in as estimated wire loads; bitcell_snm simulates the bitcell's schematic.
+Rows still open stand in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | rw_typical, checkerboard and inverse at 100 MHz (bit errors) | at most 0 | 0 | tt | met |
-| rw, the same at every corner (bit errors) | at most 0 | 0 | tt, ff_hot, sf_cold | met there; not measured at ss_cold and fs_hot (below) |
-| retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | tt, ff_hot, sf_cold | met there; as rw |
-| wake, wake to first valid read data | at most 20 ns | 18.48 ns | sf_cold | met there; as rw |
+| rw, the same at every corner (bit errors) | at most 0 | 0 | every corner | met |
+| retention, words read back after 1 us of power-down (bit errors) | at most 0 | 0 | every corner | met |
+| wake, wake to first valid read data | at most 20 ns | 19.16 ns | ss_cold | met |
 | pd_leakage, whole macro in power-down | at most 500 nA | 467.7 nA | ff_hot | met |
 | pd_leakage_stretch | at most 300 nA | 467.7 nA | ff_hot | missed (stretch goal) |
 | active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.259 mW | tt | met |
@@ -68,37 +68,26 @@ bitcell_snm simulates the bitcell's schematic. Rows still open stand in
 | sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.2 mV | tt | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
 
-In that CI run ``macro_rw`` stopped at two corners. At fs_hot the
-trapezoidal rule stopped with 'timestep too small' at the power-down entry,
-and ``macro_rw`` now runs gear (``doc/failures.rst`` 6.9). At ss_cold the
-new reset margin found no predecoded line moving after the 3 ns reset pulse,
-because the data registers were not reset by it there (6.10); the shortest
-rst_n pulse is now 7 ns and the bench's resets last that long. Both repairs
-are committed after that run and were not run through CI before this record
-was written. The trim points listed in section 4 are those that the run had
-finished when this record was written; ``macro_wake`` had not yet run, and
-its figures below come from runs outside CI, named with them.
-
 The rows of the project's own configuration hold the margins of the design
 reviews (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | row_enable_margin (DR2, 6.3) | at least 100 ps | 316.8 ps | ff_hot | met |
-| precharge_after_wordline (DR4, C6, C7) | at least 20 ps | 108.7 ps | sf_cold | met |
-| reset_row_margin (R1, L6) | at least 100 ps | 568.7 ps | ff_hot | met at tt, ff_hot, sf_cold; not measured at ss_cold (6.10) |
-| rail_discharged (DR6) | at most 60 mV | 2.84 mV | ff_hot | met |
-| ready_held (DR8) | at most 100 mV | 0.018 mV | ff_hot | met |
-| dout_held | at most 100 mV | 0.43 mV | sf_cold | met |
-| vvp_droop (DR11, C1, L4) | at least 95% | 95.15% | ff_hot | met |
+| precharge_after_wordline (DR4, C6, C7) | at least 20 ps | 105.7 ps | ss_cold | met |
+| reset_row_margin (R1, L6) | at least 100 ps | 571.5 ps | ff_hot | met |
+| rail_discharged (DR6) | at most 60 mV | 2.83 mV | ss_cold | met |
+| ready_held (DR8) | at most 100 mV | 0.049 mV | ss_cold | met |
+| dout_held | at most 100 mV | 0.42 mV | fs_hot | met |
+| vvp_droop (DR11, C1, L4) | at least 95% | 95.16% | ff_hot | met |
 | vvc_droop (DR11) | at least 95% | 95.63% | ff_hot | met |
-| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C | met (``macro_wake`` outside CI, commit 7ff05a6; 5.45 ns on b8d5f9b) |
-| wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C | met (the same run) |
-| wake_reads (L1) | at most 0 | 0 | every corner and both ends | met (``macro_wake`` on b8d5f9b, before the read-path repairs) |
+| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C | met |
+| wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C | met |
+| wake_reads (L1) | at most 0 | 0 | every corner and both ends | met |
 | bitline_dip (C1, L6) | at most 100 mV | 352.0 mV | ff_hot, 85 C | missed, out of reach (`doc/failures.rst` 5.4) |
 | trim_headroom (L2) | at least 120 mV | 170.0 mV | ss_cold, 85 C | met |
 | read_asymmetry (L3) | within 2 mV | -1.24 mV | tt | met |
-| trim_table, trim_table_ends, trim_table_low_supply (L7) | table not below the pick | 0 | every trim point that ran | met |
+| trim_table, trim_table_ends, trim_table_low_supply (L7) | table not below the pick | 0 | every trim point | met |
 | trim_table_split and its two companions (L7) | at least 100 mV | 115.3 mV | ss_cold, 85 C | met |
 | power_reads | at most 0 | 0 | tt | met |
 
@@ -106,10 +95,9 @@ reviews (`doc/design_review.rst`).
 
 The bit column is drawn by `layout/sram_column.tcl` and signed off on its own
 in `signoff/sram_column.toml` (kind analog). The table below gives its
-figures from `signoff run signoff/sram_column.toml` on the layout of commit
-bc21d1c, which the later commits keep (the CI run of 15ef5de had not reached
-this configuration when this record was written); everything here is from
-the drawn layout, and sa_offset is simulated on the extracted column.
+figures from the CI run of 031b2cd (`signoff run signoff/sram_column.toml`,
+last line SIGNOFF PASS); everything here is from the drawn layout, and
+sa_offset is simulated on the extracted column.
 
 | Check or row | Figure | Status |
 |---|---|---|
@@ -190,35 +178,41 @@ the benches run at it. Every point at which the trim bench runs judges the
 table: the table's code must not be below the search's pick there (rows
 trim_table, trim_table_ends, trim_table_low_supply), and its split must reach
 100 mV (the three trim_table_split rows). The table below gives, for each
-point of the CI run of 15ef5de, the search's pick, the split at each code that
-ran, and the split and access time at the table's code. The figures come
-from the extracted column.
+point of the CI run of 031b2cd, the search's pick, the split at each code
+that ran, the split that the run predicted for the code below, where that
+code was left unrun, and the split and access time at the table's code.
+The figures come from the extracted column.
 
-| Point | Pick | Split at codes 3 / 2 / 1 / 0 that ran | Split at the table's code (2) | Access at code 2 | Bitline dip at the pick |
-|---|---|---|---|---|---|
-| ff_hot (1.32 V, 85 C) | 1 | 269.0 / 194.7 / 101.3 / 32.5 | 194.7 mV | 1.306 ns | 352.0 mV |
-| ff_hot at -40 C | 1 | 289.6 / 209.3 / 107.0 / 31.8 | 209.3 mV | 1.182 ns | 345.4 mV |
-| ff_hot at 85 C | 1 | 269.0 / 194.7 / 101.3 / 32.5 | 194.7 mV | 1.306 ns | 352.0 mV |
-| fs_hot (1.08 V, 85 C) | 2 | 224.4 / 160.0 / 78.4 | 160.0 mV | 2.384 ns | 250.5 mV |
-| fs_hot at -40 C | 2 | 244.1 / 173.4 / 82.2 | 173.4 mV | 2.324 ns | 237.7 mV |
-| fs_hot at 85 C | 2 | 224.4 / 160.0 / 78.4 | 160.0 mV | 2.384 ns | 250.5 mV |
-| sf_cold (1.08 V, -40 C) | 2 | 199.8 / 138.3 / 63.8 | 138.3 mV | 2.279 ns | 218.8 mV |
-| sf_cold at -40 C | 2 | 199.8 / 138.3 / 63.8 | 138.3 mV | 2.279 ns | 218.8 mV |
-| sf_cold at 85 C | 2 | 184.6 / 127.8 / 59.9 | 127.8 mV | 2.324 ns | 231.8 mV |
-| ss_cold (1.08 V, -40 C) | 2 | 178.2 / 119.8 / 50.2 | 119.8 mV | 2.943 ns | 198.9 mV |
-| ss_cold at -40 C | 2 | 178.2 / 119.8 / 50.2 | 119.8 mV | 2.943 ns | 198.9 mV |
-| ss_cold at 85 C | 2 | 170.0 / 115.3 / 51.0 | 115.3 mV | 3.015 ns | 211.5 mV |
-| tt (1.2 V, 25 C) | 2 | 227.2 / 160.2 / 77.2 | 160.2 mV | 1.839 ns | 271.6 mV |
-| tt at -40 C | 2 | 237.6 / 167.4 / 80.3 | 167.4 mV | 1.779 ns | 265.6 mV |
-| tt at 85 C | 2 | 221.8 / 156.8 / 76.8 | 156.8 mV | 1.897 ns | 278.0 mV |
+| Point | Pick | Split at the codes that ran | Predicted, left unrun | Split at the table's code (2) | Access at code 2 | Bitline dip at the pick |
+|---|---|---|---|---|---|---|
+| ff_hot (1.32 V, 85 C) | 1 | 2: 194.7, 1: 101.3 | 0: 34.5 | 194.7 mV | 1.306 ns | 352.0 mV |
+| ff_hot at -40 C | 1 | 2: 209.3, 1: 107.0 | 0: 32.8 | 209.3 mV | 1.182 ns | 345.4 mV |
+| ff_hot at 85 C | 1 | 2: 194.7, 1: 101.3 | 0: 34.5 | 194.7 mV | 1.306 ns | 352.0 mV |
+| fs_hot (1.08 V, 85 C) | 2 | 2: 160.0 | 1: 79.8 | 160.0 mV | 2.384 ns | 250.5 mV |
+| fs_hot at -40 C | 2 | 2: 173.4 | 1: 83.4 | 173.4 mV | 2.324 ns | 237.7 mV |
+| fs_hot at 85 C | 2 | 2: 160.0 | 1: 79.8 | 160.0 mV | 2.384 ns | 250.5 mV |
+| sf_cold (1.08 V, -40 C) | 2 | 2: 138.3 | 1: 64.5 | 138.3 mV | 2.279 ns | 218.8 mV |
+| sf_cold at -40 C | 2 | 2: 138.3 | 1: 64.5 | 138.3 mV | 2.279 ns | 218.8 mV |
+| sf_cold at 85 C | 2 | 2: 127.8 | 1: 60.6 | 127.8 mV | 2.324 ns | 231.8 mV |
+| ss_cold (1.08 V, -40 C) | 2 | 3: 178.2, 2: 119.8 | 1: 51.1 | 119.8 mV | 2.943 ns | 198.9 mV |
+| ss_cold at -40 C | 2 | 3: 178.2, 2: 119.8 | 1: 51.1 | 119.8 mV | 2.943 ns | 198.9 mV |
+| ss_cold at 85 C | 2 | 3: 170.0, 2: 115.3 | 1: 51.8 | 115.3 mV | 3.015 ns | 211.5 mV |
+| tt (1.2 V, 25 C) | 2 | 2: 160.2 | 1: 78.2 | 160.2 mV | 1.839 ns | 271.6 mV |
+| tt at -40 C | 2 | 2: 167.4 | 1: 81.0 | 167.4 mV | 1.779 ns | 265.6 mV |
+| tt at 85 C | 2 | 2: 156.8 | 1: 78.2 | 156.8 mV | 1.897 ns | 278.0 mV |
+| tt at 1.08 V, -40 C | 2 | 2: 155.6 | 1: 73.6 | 155.6 mV | 2.304 ns | 228.0 mV |
+| tt at 1.08 V, 85 C | 2 | 2: 143.2 | 1: 69.4 | 143.2 mV | 2.350 ns | 241.3 mV |
+| ff_hot at 1.08 V, -40 C | 2 | 2: 188.8, 1: 94.0 | | 188.8 mV | 1.787 ns | 261.0 mV |
+| ff_hot at 1.08 V, 85 C | 2 | 2: 169.9 | 1: 87.0 | 169.9 mV | 1.842 ns | 273.4 mV |
 
-The four points at 1.08 V of tt and ff_hot had not finished in that run
-when this record was written. The procedure's points at 1.08 V of the typical, fast
-and fs processes were run outside CI on commit 3ff0a39, where code 1 gave
-72.9 mV and 68.7 mV (tt at -40 C and 85 C), 94.3 mV and 85.7 mV (ff) and
-82.4 mV (fs at -40 C), and code 2 at least 143.5 mV; so the search picks
-code 2 there, and at ss_cold at both ends, which gives code 2 for every
-process. One tap step is an inverter pair; at slow devices a step is about
+The search ran 26 decks over the 19 points. At ff_hot the prediction for
+code 1 from the run of code 2 read 3.2 mV (1.32 V, 85 C), 1.3 mV (1.32 V,
+-40 C) and 1.2 mV (1.08 V, -40 C) above the split that code 1's run gave.
+Every split of a code that ran at the fifteen points of the CI run of
+15ef5de, where every code from 3 down ran, is the same to the printed digit,
+and so is every pick. At 1.08 V the search picks code 2 for the typical and
+fast processes at both ends, as it does at ss_cold, so the table holds code 2
+for every process. One tap step is an inverter pair; at slow devices a step is about
 60 mV of split and 70 ps of access, at fast devices about 90 mV.
 
 ## 5. Getting started
@@ -277,35 +271,31 @@ CI, with its results in `build/crossings/`:
 
 ## 7. Run records
 
-The records below come from the CI run of commit 15ef5de on 2026-12-26
-(`.ci/run` on a clean clone with an empty HOME and `../shared` beside it), on
-a machine with 8 cores, and the device count from `make count` on the same
-netlists. Other simulations ran beside that CI run on the same machine (two
-runs of macro_rw and two of macro_wake, and the main job, outside CI), so
-every CPU figure of it is inflated by the shared memory bandwidth; runs of
-the same decks took about half as long on a quieter machine. Each ngspice
-run is one thread that keeps a core busy, so the CPU minutes of a bench are
-read as the sum of its runs' times from deck to last output file.
+The records below come from the CI run of commit 031b2cd on 2026-12-26 and
+27 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it,
+nothing else running on the machine), on a machine with 8 cores, and the
+device count from `make count` on the same netlists. Each ngspice run is one
+thread that keeps a core busy, so the CPU minutes of a bench are read as the
+sum of its runs' times from deck to last output file; the whole run's CPU
+time is what `.ci/run` printed at its end (`times`, user and system time of
+every process it waited for).
 
 | Record | Value |
 |---|---|
 | Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
 | Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw, five runs on the trapezoidal rule (three ran to the end) | 348 CPU minutes (175 in the CI run of 080f711) |
-| trim, 15 of 19 points begun (3 or 4 decks of 75 ns each) | 253 CPU minutes so far (152 for 15 points of one 290 ns deck in 080f711) |
-| sa_offset on the extracted column, 50 samples, in sram16x16 | 22 CPU minutes (8.3) |
-| macro_power at tt | 27 CPU minutes (8.2) |
-| macro_leakage at ff_hot | 8.5 CPU minutes (2.2) |
-| bitcell_snm, 110 runs | about 3 CPU minutes (1.0) |
-| macro_wake, ten points | not begun when this record was written; 16 to 22 CPU minutes a point beside other runs outside CI |
-| Whole CI run | 662 CPU minutes in the first 87 minutes, unfinished when this record was written |
+| macro_rw, five runs on gear | 435 CPU minutes, 81 to 93 a run (175 on the trapezoidal rule in the CI run of 080f711) |
+| trim, 19 points, 26 decks of 75 ns | 159 CPU minutes (152 for 15 points in 080f711; about 350 for 64 decks before the search started at the table's code) |
+| macro_wake, ten points on the trapezoidal rule | 154 CPU minutes (new since 080f711) |
+| macro_power at tt | 17 CPU minutes (8.2) |
+| macro_leakage at ff_hot | 6 CPU minutes (2.2) |
+| sa_offset on the extracted column, 50 samples, in sram16x16 | 17 CPU minutes (8.3) |
+| sa_offset in sram_column, 50 samples, beside the start of sram16x16 | 36 minutes from deck to last file, with twice as many runs as cores (8.3) |
+| bitcell_snm, 110 runs | 2.5 CPU minutes (1.0) |
+| Whole CI run | 784 CPU minutes (782.8 user, 1.5 system) in 102 minutes on 8 cores |
 
-The run shared the machine with up to five other ngspice runs, so these
-figures are high against those of 080f711: the old trim deck at ss_cold,
-85 C took 21 CPU minutes beside other runs and about 10 in the CI run of
-080f711. Even so the whole run is well past the 358 CPU minutes of 080f711
-and the 200 that would let it land within 120 minutes on a machine with 2
-cores. The wake bench's ten points, the four trim points at 1.08 V and
-macro_rw's return to gear (about 1.4 times the CPU time of the trapezoidal
-rule) outweigh what the shorter trim decks and macro_rw's single power-down
-save. This stays open (`signoff/pending`, ci_cpu_time).
+The run is well past the 358 CPU minutes of 080f711 and the 200 that would
+let it land within 120 minutes on a machine with 2 cores. macro_rw on gear
+(the trapezoidal rule stops at its power-down entry at fs_hot,
+`doc/solver.rst` 2.6) and the wake bench's ten points outweigh what the
+trim search saves. This stays open (`signoff/pending`, ci_cpu_time).
