@@ -79,7 +79,7 @@ def from_table(codes, split, start, target=SPLIT_MV, skip=None):
     if reaches(start):
         pick = start
         for code in reversed(codes[:codes.index(start)]):
-            if skip is not None and _skipped(skip, code):
+            if skip is not None and _decide(skip, code):
                 break
             if not reaches(code):
                 break
@@ -89,13 +89,3 @@ def from_table(codes, split, start, target=SPLIT_MV, skip=None):
         if reaches(code):
             return code
     return codes[-1]
-
-
-def _skipped(skip, code):
-    try:
-        answer = skip(code)
-    except Exception as error:
-        raise SearchError(f"the skip decision at code {code!r} failed: {error}") from error
-    if not isinstance(answer, bool):
-        raise SearchError(f"the skip decision at code {code!r} is {answer!r}, not True or False")
-    return answer

@@ -253,24 +253,22 @@ def predicted_splits(table, code, read_plan, vdd, higher=None):
     if code == CODES[-1] or (higher is None and code < 2):
         return {}
     reads = [index for index, cycle in enumerate(read_plan.cycles) if cycle.expect is not None]
-    predicted = {}
-    for lower in [other for other in CODES if other < code]:
-        splits = []
-        for index in reads:
-            edge = read_plan.edge(index) * NS
-            fire = sense_time(table, read_plan, index, vdd)
-            own = tap_time(table, read_plan, index, code, vdd, fire)
-            if higher is None:
-                before, first = (tap_time(table, read_plan, index, other, vdd, own) for other in (code - 1, code - 2))
-                load = (own - before) - (before - first)
-            else:
-                load = own - tap_time(higher, read_plan, index, code, vdd, sense_time(higher, read_plan, index, vdd))
+    splits = {lower: [] for lower in CODES if lower < code}
+    for index in reads:
+        edge = read_plan.edge(index) * NS
+        fire = sense_time(table, read_plan, index, vdd)
+        own = tap_time(table, read_plan, index, code, vdd, fire)
+        if higher is None:
+            before, first = (tap_time(table, read_plan, index, other, vdd, own) for other in (code - 1, code - 2))
+            load = (own - before) - (before - first)
+        else:
+            load = own - tap_time(higher, read_plan, index, code, vdd, sense_time(higher, read_plan, index, vdd))
+        for lower in splits:
             at = tap_time(table, read_plan, index, lower, vdd, own) + load + (fire - own)
             if not edge < at < fire:
                 raise macro_post.MeasureError(f"code {lower} would fire at {at / NS:.3f} ns, outside the read")
-            splits.append(split_at_mv(table, read_plan, index, at))
-        predicted[lower] = min(splits)
-    return predicted
+            splits[lower].append(split_at_mv(table, read_plan, index, at))
+    return {lower: min(values) for lower, values in splits.items()}
 
 
 def read_access_ns(table, read_plan, index, vdd):
