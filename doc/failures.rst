@@ -605,3 +605,24 @@ named in each.
    871 ps. The shortest rst_n pulse of the pin rules is now 7 ns, and the
    bench's resets last 7 ns; in the CI run of 031b2cd the reset margin was
    871.2 ps at ss_cold and at least 571.5 ps at every corner.
+
+6.11 CI ran past its 7200 s
+   The landing CI of 1d16612 was stopped at 7200 s inside ``signoff run``.
+   Its CPU time, about 1000 minutes by the CI run of 15ef5de, came from
+   macro_rw on gear (five runs of 80 to 90 CPU minutes), the ten points of
+   macro_wake and three or four 75 ns trim decks at each of 19 points. The
+   trim search now starts at the table's code and leaves codes unrun that
+   its runs predict short (``doc/solver.rst`` 2.8), 26 decks instead of 64,
+   and the two configurations of ``make check`` run side by side: the CI run
+   of 031b2cd took 784 CPU minutes in 102 minutes on 8 cores. That is still
+   past the 200 CPU minutes for a 2-core machine (``signoff/pending``,
+   ci_cpu_time).
+
+6.12 The trapezoidal rule stopped macro_rw at fs_hot again
+   Tried once more to save CPU time, on the deck of 1d16612, the trapezoidal
+   rule stopped at fs_hot at 544.8 ns with 'timestep too small' on vdd, as
+   in 6.9: the vdd node, fed through the bench's 1 ohm, has little
+   capacitance, and the rule does not damp its ringing when the headers turn
+   off. macro_rw stays on gear, which ran it through at every corner in the
+   CI run of 031b2cd.
+

@@ -320,8 +320,9 @@ outside CI): at fs_hot it stopped again with 'timestep too small' on vdd at
 544.8 ns, 2.8 ns after the power-down entry; the other four corners were
 stopped unfinished once that was seen.
 
-A first cut of 150 ns of ``macro_rw`` at fs_hot (the deck of 15ef5de, run
-with ngspice by hand, one thread each, with ``rusage all``) gave:
+A first cut of 150 ns of ``macro_rw`` at fs_hot (the deck of 15ef5de on the
+extracted column, run with ngspice by hand, one thread each, with ``rusage
+all``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -481,9 +482,10 @@ of its stage pair against the pair before it (11.9 ps at ff_hot, 1.08 V,
 85 C, both ways). The last tap has no stage after it and is 7 ps faster
 through the multiplexer, so a run of code 3 predicts nothing.
 
-The trim decks with the tap nodes saved (otherwise the decks of 1d16612, the
-figures of every code the same to the printed digit as in the CI run of
-15ef5de), every code run, gave:
+The trim decks with the tap nodes saved (otherwise the decks of 1d16612 on
+the extracted column, run with ``signoff sim`` outside CI, the figures of
+every code the same to the printed digit as in the CI run of 15ef5de), every
+code run, gave:
 
 .. list-table::
    :header-rows: 1
