@@ -331,17 +331,21 @@ class Skipper:
         self.errors = []        # split less predicted split, mV, of each run code that had a prediction
         self.skipped = {}       # code: predicted split in mV
 
+    def nearest_above(self, code):
+        """The lowest code above code that ran, or None."""
+        return min((other for other in self.tables if other > code), default=None)
+
     def prediction(self, code):
         """The split that the lowest run code above code predicts for it, or None."""
-        above = [other for other in self.tables if other > code]
-        return self.predictions.get(min(above), {}).get(code) if above else None
+        above = self.nearest_above(code)
+        return None if above is None else self.predictions[above].get(code)
 
     def ran(self, code, split, table):
         predicted = self.prediction(code)
         if predicted is not None:
             self.errors.append(split - predicted)
-        above = [other for other in self.tables if other > code]
-        higher = self.tables[min(above)] if above else None
+        above = self.nearest_above(code)
+        higher = None if above is None else self.tables[above]
         self.tables[code] = table
         self.predictions[code] = predicted_splits(table, code, self.read_plan, self.vdd, higher)
 
