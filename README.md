@@ -43,8 +43,11 @@ a read.
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
 commit 031b2cd on 2026-12-26 and 27 (`signoff run signoff/sram16x16.toml`
-inside `.ci/run`, on a clean clone with an empty HOME); the later commits
-change only the records. Every bench simulates the drawn and extracted bit
+inside `.ci/run`, on a clean clone with an empty HOME). The later commits
+change the records, and restructure the trim bench's prediction and skip
+code without changing what it computes (its tests, and the main job below on
+64c72d1, which gave the figures of that CI run); CI has not been run on them
+whole. Every bench simulates the drawn and extracted bit
 column (section 2.1), its capacitors scaled with the kit's capacitor corner,
 in the schematic of the rest of the macro, where the kit's cparasitic stand
 in as estimated wire loads; bitcell_snm simulates the bitcell's schematic.
