@@ -533,3 +533,54 @@ at every point as the CI run of 15ef5de and each split of a code that ran the
 same to the printed digit (README section 4). The predictions there read
 1.2 mV to 3.2 mV high where the predicted code ran (ff_hot), and trim took
 159 CPU minutes (README section 7).
+
+2.9 The bound of 358 CPU minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake and margin repairs were to leave CI no dearer than the 358 CPU
+minutes of 080f711. The CI run of 031b2cd took 784. Three cuts were tried
+against the bound and are recorded above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Attempt
+     - Result
+   * - 1
+     - The trim search starts at the table's code and leaves unrun a code
+       that a run predicts 10 mV short (2.8)
+     - Kept: 26 decks instead of 64, trim 159 CPU minutes instead of about
+       350, with every pick and every split of a code that ran unchanged
+   * - 2
+     - ``macro_rw`` on the trapezoidal rule, 1.36 times fewer iterations
+       than gear (2.6)
+     - Not kept: the whole deck stopped with 'timestep too small' on vdd at
+       544.8 ns at fs_hot, 2.8 ns after the power-down entry, in two runs
+       on two sets of netlists. A 160 ns cut with the same entry (two
+       words written, read and overwritten, then the entry 2 ns after an
+       idle edge; fs_hot, extracted column of the CI run of 031b2cd, run
+       with ngspice by hand) ran through it, so the stall depends on the
+       state that the whole deck reaches, and a later change of the
+       netlists could bring it back at any corner
+   * - 3
+     - ``macro_wake`` with 300 ns power-downs in place of 1 us (2.7)
+     - A sixth of its CPU time saved, release within 25 ps; not kept,
+       because the wake bench's plan is a 1 us power-down before each wake
+
+The looser tolerances of 2.1 and 2.6 move the precharge margin or the reads
+by more than a tenth of their margins and were not taken.
+
+``macro_rw`` alone sets the floor. Its plan is the least that its rows
+name: the checkerboard written (16 cycles), read and overwritten with the
+inverse (32), read back after 1 us of power-down (16), and the resets and
+the wake (6). Each cycle takes about 230 accepted timepoints and 80
+rejected ones at about 3.9 Newton iterations a point, and an iteration
+costs about 47 ms on one core for the 4,676 transistors of the deck with
+the extracted column (91% of it device evaluation). That is about 55 CPU
+minutes a corner alone on the machine and 81 to 93 beside the rest of CI,
+so the five corners take more than the bound before any other bench runs.
+The bound is out of reach of the present benches; ci_cpu_time stays in
+``signoff/pending`` with 784 CPU minutes as its best figure, for the cut to
+200 CPU minutes that follows once the whole specification is built.
