@@ -6,11 +6,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := $(basename $(notdir $(wildcard schematic/*.cell)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SUBLEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
+CELLS     := $(filter-out $(SUBLEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics count read-path crossings test check clean
+.PHONY: all netlists count read-path crossings test check clean
 .DELETE_ON_ERROR:
 
 all: netlists ctrl layout
@@ -18,17 +19,19 @@ all: netlists ctrl layout
 # -----------------------------------------------------------------------------
 # Leaf cells
 # -----------------------------------------------------------------------------
-schematics: $(CELLS:%=xschem/%.sch)
 netlists: $(NETLISTS)
 
+# Cells not yet drawn are still typed out from their device lists.
 xschem/%.sch: schematic/%.cell tools/schematic.py
 	python3 tools/schematic.py $< $@
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder.
-build/netlist/%.spice: xschem/%.sch
+# A leaf with a symbol is drawn inside another leaf, and xschem writes its
+# subcircuit into that leaf's netlist. xschem exits 1 with no netlist where
+# HOME has no .xschem folder.
+build/netlist/%.spice: xschem/%.sch $(SUBLEAVES:%=xschem/%.sym) $(SUBLEAVES:%=xschem/%.sch)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd $(@D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
 	@grep -q '^.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
