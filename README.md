@@ -261,8 +261,8 @@ CI, with its results in `build/crossings/`:
 
 | Folder | Contents |
 |---|---|
-| `schematic/` | leaf cells as device lists, with the reason for each size |
-| `xschem/` | xschem schematics generated from `schematic/` by `tools/schematic.py` |
+| `xschem/` | leaf schematics with the reason for each size beside its device; a leaf with a symbol is drawn inside another leaf and netlisted into its file |
+| `schematic/` | device lists of the strobes and the power sequencer, not yet drawn, typed out into `xschem/` by `tools/schematic.py` |
 | `spice/` | hand-written column, row set and top |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
