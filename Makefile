@@ -38,6 +38,7 @@ build/netlist/%.spice: xschem/%.sch $(SUBLEAVES:%=xschem/%.sym) $(SUBLEAVES:%=xs
 # Controller
 # -----------------------------------------------------------------------------
 -include make/ctrl.mk
+-include make/flow.mk
 -include make/layout.mk
 -include make/rules.mk
 -include make/wake.mk

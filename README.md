@@ -69,7 +69,9 @@ Rows still open stand in `signoff/pending`.
 | read_access, clock to valid dout after trim | at most 5 ns | 3.015 ns | ss_cold, 85 C | met |
 | read_access_stretch | at most 3.5 ns | 3.015 ns | ss_cold, 85 C | met (stretch goal) |
 | sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.2 mV | tt | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
+| model_agreement, logic_bench, logic_reset | | not built | | open |
+| flow_violations, routed controller (section 2.2) | at most 0 | 0 | slow and fast Liberty corners | met, outside the CI run |
+| flow_slack_slow and flow_slack_fast, worst setup or hold slack with a 5% derate (section 2.2) | at least 0 | 0.183 ns and 0.241 ns | slow and fast Liberty corners | met, outside the CI run |
 
 The rows of the project's own configuration hold the margins of the design
 reviews (`doc/design_review.rst`).
@@ -114,6 +116,46 @@ sa_offset is simulated on the extracted column.
 | Planted layout fault (via on bl left out) | caught by LVS | met |
 
 ![Drawn column](doc/column_layout.png)
+
+### 2.2 Controller flow
+
+`flow/run.sh` takes the controller from `rtl/sram_ctrl.sv` through the
+kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform
+ihp-sg13g2, cells sg13g2_stdcell) to a routed and filled layout, and then
+checks the routed design in one openroad session a corner, on parasitics
+extracted from its wires. Its settings are in `flow/config.mk` and its
+constraints in `flow/sram_ctrl.sdc`. `make flow` runs it in `build/flow`,
+and the bench ctrl_flow runs it for `signoff`.
+
+The flow repairs the slow corner (sg13g2_stdcell_slow_1p08V_125C) and the
+fast corner (sg13g2_stdcell_fast_1p32V_m40C) together. The check loads one
+corner at a time, with a 5% derate early and late on cells and nets, and
+with the extracted resistance and capacitance scaled by 1.1 at the slow
+corner and 0.9 at the fast one. The clock is 100 MHz at clk, the inputs
+change at the falling edge, and the resets are not timed. The strobes and
+addr_q must settle within 1.2 ns of the rising edge and din_q within
+2.5 ns, and each budget has its reason beside it in the SDC. The clock
+gates' setup and hold on GATE are timed as their own checks.
+
+The table below gives the figures of `signoff sim signoff/sram16x16.toml
+ctrl_flow --corner tt --out build/flow_sim`, run once, because no corner of
+the macro bears on the bench.
+
+| Figure | Value | Row |
+|---|---|---|
+| violations: DRC after detailed routing, antenna, and max slew, capacitance and fanout at both corners | 0 | flow_violations, met |
+| slack_slow_ns, lesser of setup and hold at the slow corner | 0.183 ns, setup of wr_go | flow_slack_slow, met |
+| slack_fast_ns, the same at the fast corner | 0.241 ns, hold of addr_q | flow_slack_fast, met |
+| CPU time of the whole script on 2 cores | 1.9 CPU minutes in 1 min 45 s | |
+
+The routed netlist (`build/flow/results/ihp-sg13g2/sram_ctrl/base/6_final.v`)
+is not the one that the macro's benches simulate, which is Yosys's
+`build/ctrl/sram_ctrl.v`. The flow keeps the 29 logic cells and adds 8
+clock-tree buffers, 4 buffers that split the fanout of 20 on rst_data_n and
+a tie cell on the access flip-flop's D input, and its synthesis takes
+sg13g2_nor2b_2 for the read enable where `synth/synth.tcl` takes
+sg13g2_nor2b_1. The controller grows from 762 to 814 transistors (both
+netlists through `tools/verilog_to_spice.py` and `tools/device_count.py`).
 
 ## 3. Pins
 
@@ -265,9 +307,10 @@ CI, with its results in `build/crossings/`:
 | `schematic/` | device lists of the strobes and the power sequencer, not yet drawn, typed out into `xschem/` by `tools/schematic.py` |
 | `spice/` | hand-written column, row set and top |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
+| `flow/` | the controller's stock OpenROAD flow: script, settings, constraints and checks |
 | `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
 | `layout/` | Magic Tcl script of the drawn column and the layout-rule check |
-| `make/` | make rules of the controller, the layout and the layout-rule check |
+| `make/` | make rules of the controller, its flow, the layout and the layout-rule check |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | tests of the measurement code, cases and planted faults |
 | `doc/` | design review, design failures, solver settings, crossings and the column layout plot |
