@@ -35,3 +35,23 @@ ctrl-smoke: $(CTRL_BUILD)/sram_ctrl.v tests/ctrl_smoke.v
 	    $(CTRL_MODELS) 2> $(CTRL_BUILD)/iverilog.log \
 	    || { cat $(CTRL_BUILD)/iverilog.log; exit 1; }
 	$(VVP) -n $(CTRL_BUILD)/ctrl_smoke.vvp
+
+# Controller bench and reset test
+# Both run the RTL inside the timed model with the figures of CTRL_TIMING,
+# which the benches include as timing.svh.
+CTRL_BENCH_DIR ?= build/ctrl_bench
+CTRL_TIMING    ?= model/timing_tt.svh
+CTRL_SOURCES   := model/sram16x16.sv rtl/sram_ctrl.sv
+
+.PHONY: ctrl-bench
+
+ctrl-bench:
+	@mkdir -p $(CTRL_BENCH_DIR)
+	@cp $(CTRL_TIMING) $(CTRL_BENCH_DIR)/timing.svh
+	@for bench in ctrl_bench ctrl_reset; do \
+	  $(IVERILOG) -g2012 -I $(CTRL_BENCH_DIR) -s $$bench -o $(CTRL_BENCH_DIR)/$$bench.vvp \
+	    benches/$$bench.sv $(CTRL_SOURCES) $(CTRL_MODELS) 2> $(CTRL_BENCH_DIR)/$$bench.iverilog.log \
+	    || { cat $(CTRL_BENCH_DIR)/$$bench.iverilog.log; exit 1; }; \
+	done
+	$(VVP) -n $(CTRL_BENCH_DIR)/ctrl_bench.vvp
+	$(VVP) -n $(CTRL_BENCH_DIR)/ctrl_reset.vvp
