@@ -46,8 +46,7 @@ module ctrl_reset;
     // Watch
     // =========================================================================
     // dout and ready are judged from the first release on, the controller's
-    // outputs whenever its rail is up and it has been released or reset
-    // since; within a reset they are judged once rst_data_n has fallen.
+    // outputs from each release to the next power-down entry.
     bit     judging_pins = 1'b0;
     bit     judging_core = 1'b0;
     integer unknown      = 0;

@@ -69,9 +69,11 @@ Rows still open stand in `signoff/pending`.
 | read_access, clock to valid dout after trim | at most 5 ns | 3.015 ns | ss_cold, 85 C | met |
 | read_access_stretch | at most 3.5 ns | 3.015 ns | ss_cold, 85 C | met (stretch goal) |
 | sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.2 mV | tt | met |
-| model_agreement, logic_bench, logic_reset | | not built | | open |
+| logic_bench, controller bench in the timed model (failed checks) | at most 0 | 0 | tt (section 8, `signoff sim` outside CI) | met |
+| logic_reset, reset test in the timed model (unknown outputs) | at most 0 | 0 | tt (section 8, `signoff sim` outside CI) | met |
 | flow_violations, routed controller (section 2.2) | at most 0 | 0 | slow and fast Liberty corners | met, outside the CI run |
 | flow_slack_slow and flow_slack_fast, worst setup or hold slack with a 5% derate (section 2.2) | at least 0 | 0.183 ns and 0.241 ns | slow and fast Liberty corners | met, outside the CI run |
+| model_agreement, timed model against the far-row read path (section 8) | within 15% | see section 8 | every corner | open until the CI run
 
 The rows of the project's own configuration hold the margins of the design
 reviews (`doc/design_review.rst`).
@@ -285,6 +287,11 @@ the wide-metal spacing rules) on it:
 
     make layout layout-rules
 
+The controller bench and reset test in the timed model (section 8), in
+Icarus in a few seconds:
+
+    make ctrl-bench
+
 The tests, the project's own and then `signoff run` whole on each
 configuration in `signoff/`, the configurations side by side (the first
 prints as it runs, the others' logs follow it):
@@ -308,6 +315,7 @@ CI, with its results in `build/crossings/`:
 | `spice/` | hand-written column, row set and top |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `flow/` | the controller's stock OpenROAD flow: script, settings, constraints and checks |
+| `model/` | timed SystemVerilog model of the macro and its figures at tt |
 | `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
 | `layout/` | Magic Tcl script of the drawn column and the layout-rule check |
 | `make/` | make rules of the controller, its flow, the layout and the layout-rule check |
@@ -345,3 +353,137 @@ let it land within 120 minutes on a machine with 2 cores. macro_rw on gear
 (the trapezoidal rule stops at its power-down entry at fs_hot,
 `doc/solver.rst` 2.6) and the wake bench's ten points outweigh what the
 trim search saves. This stays open (`signoff/pending`, ci_cpu_time).
+
+## 8. Timed model and controller bench
+
+`model/sram16x16.sv` is a SystemVerilog model of the macro for the chip
+team. It instantiates the controller RTL (`rtl/sram_ctrl.sv`, with the
+kit's Verilog model of sg13g2_lgcp_1), so its logic is the RTL's, and it
+models the power sequencer, the array of 16 words and the read path with
+the delays of one corner. Its pins are those of section 3, with addr[3:0],
+din[15:0], trim[1:0] and dout[15:0] as vectors and no supplies.
+
+### 8.1 Parameters
+
+Every parameter is a real module parameter. The table below lists them with
+the figures of `model/timing_tt.svh`, which are placeholders read from the
+CI run of 031b2cd (access at code 2 and release) and from the waveforms of
+that read path at tt in the CI run of 15ef5de (the split into stages), to be
+replaced by the model bench's table. The leakage figures are ff_hot's, the
+only corner at which leakage was run.
+
+| Parameter | Figure | tt |
+|---|---|---|
+| T_CLK_ROW_NS | clock at the pin to row_en_n falling | 0.690 ns |
+| T_ROW_WL_NS | row_en_n to the far wordline at 50% | 0.290 ns |
+| T_SE0_NS to T_SE3_NS | row_en_n to sae at 50% at codes 0 to 3 | 0.341, 0.401, 0.461, 0.504 ns |
+| T_SENSE_OUT_NS | sae to the slowest dout bit at 90% | 0.688 ns |
+| SPLIT_MV_PER_NS | growth of the far row's bitline split after the wordline | 937 mV/ns |
+| T_RELEASE_NS | wake at 50% to release (ready high) | 3.24 ns |
+| I_CELL_NA | power-down leakage of one bitcell | 1.395 nA |
+| I_DUMMY_NA | power-down leakage of one dummy cell | 0 nA |
+| I_HEADER_P_NA, I_HEADER_C_NA | periphery header (7 units), controller header (3 units) | 65.8 nA, 28.2 nA |
+| I_ALWAYS_ON_NA | always-on gates, clamps and holds | 16.6 nA |
+
+A bench gives the figures of a corner in an include file with one line
+`.NAME(value),` for each parameter. A parameter list may not end with a
+comma, and Icarus takes `` `include`` only on a line of its own, so the
+list is closed with the corner's name:
+
+    sram16x16 #(
+    `include "timing.svh"
+        .CORNER ("tt")
+    ) dut (...);
+
+A figure left out stops the simulation at time 0.
+
+### 8.2 Equations
+
+The model gives the figures below as real variables and a function, which a
+bench reads hierarchically (`dut.access_ns`). T_SEk_NS is the delay at the
+code on trim, and access_ns and split_mv read -1 while that code is unknown.
+
+| Name | Equation |
+|---|---|
+| access_ns | T_CLK_ROW_NS + T_ROW_WL_NS + (T_SEk_NS - T_ROW_WL_NS) + T_SENSE_OUT_NS |
+| split_mv | SPLIT_MV_PER_NS x (T_SEk_NS - T_ROW_WL_NS) |
+| leakage_na | 256 x I_CELL_NA + 68 x I_DUMMY_NA + I_HEADER_P_NA + I_HEADER_C_NA + I_ALWAYS_ON_NA |
+| wake_ns(edge_ns, period_ns) | time from wake to the first rising edge that is at least t_wake after wake and not ahead of release, plus access_ns; edge_ns places any rising edge after wake |
+
+The 68 dummy cells are the 36 beside the array in `spice/sram16x16.spice`
+and two in each of the 16 columns of `spice/sram_column.spice`;
+`tests/test_model.py` counts them and the bitcells from the netlists. With
+the tt figures the model gives 1.839 ns of access and 160.2 mV of split at
+code 2, 467.7 nA of leakage, and 8.089 ns of wake_ns for wake exactly t_wake
+ahead of an edge.
+
+### 8.3 Behaviour
+
+The model behaves as follows.
+
+- Wake low drives dout and ready low and clamps the wordlines at once, and
+  resets the controller at once (rst_core_n) and the address and data
+  registers 1 ns later (rst_data_n). rst_n low resets the controller and
+  the registers in the same way and clears dout, with the wordlines
+  unclamped.
+- The controller's rail goes down 2 ns after wake falls. Its inputs are then
+  unknown, so the latches of its clock gates come up unknown at wake.
+- T_RELEASE_NS after wake rises, the clamps and holds release, then
+  rst_data_n and then rst_core_n, which is ready. The three come in that
+  order at one time step, so a bench sees the order but no spacing.
+- A write stores din_q in the word at addr_q when its strobes end at the
+  falling clock edge. A write whose strobes end while the clock is still
+  high (a reset or a power-down) leaves its word unknown, and so does an
+  unknown strobe once the clamps are released.
+- A read moves dout at the clock edge plus access_ns, and dout holds until
+  the next read or a reset. A read whose strobes end before sae gives
+  unknown data.
+- An access at an edge inside t_wake, inside t_rst or in reset, and an rst_n
+  pulse shorter than 7 ns, are printed and counted in `rule_breaks`.
+
+The model leaves out the setup and hold of the inputs and the hazard of R1
+(the address must hold until the wordline of an interrupted access has
+closed), which the row reset_row_margin judges on transistors.
+
+### 8.4 Controller bench and reset test
+
+`benches/ctrl_bench.sv` runs the model at 100 MHz with trim at code 2 and
+checks each read's data and the time at which dout moves, ready at each
+access, and that dout holds between reads. It writes and reads every
+address in rising and in falling order, back to back and alternating, runs
+cycles with ce low, resets 1 ns into a write and into a read with the
+shortest rst_n pulse, and enters power-down 1 ns into a read and into a
+write, after which only the word being written may be lost. It wakes at
+20 phases of the clock, 0.5 ns apart, and exactly t_wake and 1 ps less
+ahead of an edge, with the first access, a read timed against wake_ns or a
+write read back, at the first edge that t_wake allows. Accesses while ready
+is low, in reset and ahead of release, must change no word, and the model
+must count only these as rule breaks. It prints `failures = N`.
+
+`benches/ctrl_reset.sv` counts the unknown values of dout and ready from
+the first release on, and of addr_q, din_q, row_go, wr_go and rd_go
+whenever the controller's rail is up after release, at every change and
+clock edge. It wakes in the high phase from power-up, at the same 20 phases
+after traffic, and with rst_n held low through a power-down, and pulses
+rst_n in both clock phases. It prints `unknown_outputs = N`.
+
+`make ctrl-bench` builds both with Icarus and runs them, and the command
+bench ctrl_bench in `signoff/sram16x16.toml` runs the same target. The table
+below gives their figures from
+`signoff sim signoff/sram16x16.toml ctrl_bench --corner tt --out build/ctrl_sim`,
+run outside CI, with the RTL in the model at the tt figures.
+
+| Row | Figure | Limit |
+|---|---|---|
+| logic_bench, failed checks of 1989 | 0 | at most 0 |
+| logic_reset, unknown outputs | 0 | at most 0 |
+
+The planted fault `tests/faults/ctrl_strobes_unqualified.patch` takes the
+strobes straight from the clock gates, without the reset flop. In a copy
+with the patch the same command gave 29 failed checks and 65 unknown
+outputs: word 0 was written with reset data by an access in reset, and the
+strobes were unknown at release after wakes in the high phase. Its
+[[fault]] entry names logic_bench. `signoff run signoff/sram16x16.toml
+--only faults` ran the patched copy's logic_bench at 29 (at most 0), but its
+clean reference run takes every row of the specification, the
+whole-macro benches included, and was not run to the end.
