@@ -21,10 +21,6 @@ all: netlists ctrl layout
 # -----------------------------------------------------------------------------
 netlists: $(NETLISTS)
 
-# Cells not yet drawn are still typed out from their device lists.
-xschem/%.sch: schematic/%.cell tools/schematic.py
-	python3 tools/schematic.py $< $@
-
 # A leaf with a symbol is drawn inside another leaf, and xschem writes its
 # subcircuit into that leaf's netlist. xschem exits 1 with no netlist where
 # HOME has no .xschem folder.

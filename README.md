@@ -310,8 +310,7 @@ CI, with its results in `build/crossings/`:
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics with the reason for each size beside its device; a leaf with a symbol is drawn inside another leaf and netlisted into its file |
-| `schematic/` | device lists of the strobes and the power sequencer, not yet drawn, typed out into `xschem/` by `tools/schematic.py` |
+| `xschem/` | leaf schematics, the source of every leaf cell, with the reason for each size beside its device. A leaf with a symbol is drawn inside one other leaf only and netlisted into that leaf's file, so no subcircuit is defined twice |
 | `spice/` | hand-written column, row set and top |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `flow/` | the controller's stock OpenROAD flow: script, settings, constraints and checks |
