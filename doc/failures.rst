@@ -626,3 +626,80 @@ named in each.
    off. macro_rw stays on gear, which ran it through at every corner in the
    CI run of 031b2cd.
 
+
+7. Model, controller and flow
+-----------------------------
+
+Sections 7.1 to 7.3 are from the timed model and its bench, 7.4 to 7.6 from
+the controller's bench, 7.7 to 7.9 from the stock flow (figures from static
+timing, not simulation) and 7.10 to 7.11 from the drawn leaf schematics.
+
+7.1 Leakage of a lone cell on its metastable point
+   The model bench's first leakage deck solved the operating point of one
+   bitcell with a ``.nodeset`` on its nodes and read 4.5 uA at tt, the
+   current of both inverters at their switching point: the gmin stepping
+   that ngspice used dropped the nodeset. The deck now starts the cell from
+   a stored 1 by ``.ic`` and averages the currents over the last 10 ns of a
+   60 ns transient (0.028 nA a cell at tt, 1.55 nA at ff_hot).
+
+7.2 Column read faster than the read path
+   The first column deck drove the far wordline and sae from kit buffers.
+   The wordline then rose in under 0.1 ns, against about 0.3 ns from its
+   driver with 16 cells and the wire, and the column gave 431 mV of split at
+   tt where the read path gives 160 mV. The column deck now drives the
+   decoder with its drivers and the sense-enable delay from the strobes, as
+   the controller does, so each block sees its real driver: 158.7 mV.
+
+7.3 Split not proportional to the development time
+   The split grows faster than the time from the wordline's 50% to sae,
+   because the wordline is still rising while the bitline develops (at tt
+   the split at code 1's sae time, 0.10 ns, is about 80 mV, where a straight
+   line through code 2's point gives 97 mV). The model's split rate is
+   therefore taken at the table's code, where it holds, and its split at the
+   other codes is not used (the trim bench's measured and predicted splits
+   stand for them).
+
+7.4 Model figures never computed
+   The model's access_ns was set in ``always @(trim)``, which never ran
+   because trim kept its initial value, so the bench waited a negative
+   delay. It is now computed in ``always_comb``.
+
+7.5 dout unknown after power-up in the model
+   The output latch's clear on ``always @(rst_core_n)`` missed that signal's
+   first value at time 0. It is now a level-sensitive wait.
+
+7.6 Controller bench blind spots
+   A strobe without its reset qualifier, or din_q without its reset, fails
+   only the reset test (5 and 129 unknown outputs), not the self-checking
+   bench. addr_q reset by rst_core_n instead of rst_data_n (the R1 hazard)
+   fails neither, because the model has no R1 window; the transistor row
+   reset_row_margin covers that hazard.
+
+7.7 Setup missed behind the clock tree's latency balancing
+   The first flow run ended at -0.40 ns of setup slack on rd_go at the slow
+   corner: the clock-tree tool put four delay buffers ahead of the access
+   flop's clock to balance it with the flops behind the write gate. The
+   flow now builds the tree with ``-no_insertion_delay`` and
+   ``-dont_use_dummy_load``, since no register path runs between the two
+   trees: +0.183 ns.
+
+7.8 Flow check crashed in the fanout count
+   ``sta::max_fanout_violation_count``, called before any
+   ``report_check_types``, crashed openroad. The check now reports the
+   check types first.
+
+7.9 Flow slack printed as zero
+   ``sta::worst_slack_cmd`` returns seconds, and a fixed format printed
+   0.0000 at both corners, which would have met a row at least 0 with no
+   real figure. The slack is now printed with ``sta::format_time``.
+
+7.10 Sub-leaf symbols not found
+   The first drawn predecoder listed its NAND2 instances as missing and
+   xschem exited 10, because the kit's xschemrc does not search the
+   project's ``xschem/`` folder. The Makefile's xschem call now appends it
+   to XSCHEM_LIBRARY_PATH.
+
+7.11 Unnamed net in the drawn output driver
+   The first drawing of ``sram_dout`` left the NAND output unlabelled, so
+   xschem named it net1 instead of dq_n. The netlist still matched, but the
+   net-name comparison caught it; the wire carries its label now.
