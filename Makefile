@@ -112,3 +112,14 @@ PLOT_RUN ?= build/signoff/sram16x16/spec
 .PHONY: plots
 plots:
 	python3 tools/datasheet_plots.py $(PLOT_RUN) doc
+
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+# The PNG files in doc/ are made from a whole sign-off run of sram16x16; the
+# committed ones come from the CI run of 031b2cd. Needs matplotlib.
+PLOT_RUN ?= build/signoff/sram16x16/spec
+
+.PHONY: plots
+plots:
+	python3 tools/datasheet_plots.py $(PLOT_RUN) doc
