@@ -11,10 +11,17 @@ SUBLEAVES := $(basename $(notdir $(wildcard xschem/*.sym)))
 CELLS     := $(filter-out $(SUBLEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists count read-path crossings test check clean
+.PHONY: all deps netlists count read-path crossings test check clean
 .DELETE_ON_ERROR:
 
-all: netlists ctrl layout
+all: deps
+	@$(MAKE) --no-print-directory netlists ctrl layout
+
+# Python packages and patch where the machine lacks them; the EDA tools and
+# the kit are the machine's own.
+deps:
+	@python3 -c "import numpy, pytest, klayout" 2>/dev/null || python3 -m pip install -q numpy pytest klayout
+	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -101,17 +108,6 @@ check: test layout-rules
 
 clean:
 	rm -rf build
-
-# -----------------------------------------------------------------------------
-# Datasheet curves
-# -----------------------------------------------------------------------------
-# The PNG files in doc/ are made from a whole sign-off run of sram16x16; the
-# committed ones come from the CI run of 031b2cd. Needs matplotlib.
-PLOT_RUN ?= build/signoff/sram16x16/spec
-
-.PHONY: plots
-plots:
-	python3 tools/datasheet_plots.py $(PLOT_RUN) doc
 
 # -----------------------------------------------------------------------------
 # Datasheet curves
