@@ -12,11 +12,12 @@ of commit 031b2cd (``signoff run signoff/sram16x16.toml``) on transistors,
 with the bit column drawn and extracted and the rest of the macro as
 schematic with estimated wire loads.
 
-Since that run the macro simulates the controller's routed netlist from the
-stock OpenROAD flow in place of Yosys's netlist. Its clock tree adds about
-0.14 ns to the access at tt (1.935 ns against 1.798 ns, the model bench) and
-0.21 ns at ss, 1.08 V, 85 C (3.229 ns against 3.015 ns, the trim bench),
-both run outside CI; the split did not move (115.5 mV against 115.3 mV).
+The controller is simulated from Yosys's netlist. The stock OpenROAD flow's
+routed netlist adds a clock tree, which made the access about 0.14 ns longer
+at tt (1.935 ns against 1.798 ns, the model bench) and 0.21 ns at ss, 1.08 V,
+85 C (3.229 ns against 3.015 ns, the trim bench) in runs outside CI, with the
+split unchanged (115.5 mV against 115.3 mV). It is not yet part of the
+macro's benches (section 10).
 
 1. Features
 -----------
@@ -346,4 +347,7 @@ which the rising wordline makes less than proportional at other codes.
 Every binding row of the specification is met except the ones listed in
 ``signoff/pending``: the bitline's dip while the read wordline is open
 (out of reach after three recorded repairs, ``doc/records``), and the CPU
-time of CI. The stretch leakage of 300 nA is missed.
+time of CI. The stretch leakage of 300 nA is missed. The macro's benches
+simulate Yosys's netlist of the controller, not the stock flow's routed
+netlist, whose clock tree has not yet been run through the whole-macro
+benches.

@@ -60,7 +60,9 @@ rows of ``signoff/sram16x16.toml`` or of the locked limits.
      - Every array strobe is ANDed with a flip-flop that reset clears and the
        first rising edge after release sets.
      - ``macro_rw`` wakes once in a high and once in a low clock phase and
-       reads word 0 after each, row retention
+       reads word 0 after each, row retention; ``ctrl_bench`` wakes the
+       model around the RTL at 20 phases of the clock, row logic_bench, and
+       the planted fault ``ctrl_strobes_unqualified`` takes the flip-flop out
    * - DR6
      - medium
      - Leakage alone left the gated rails near vdd after 1 us, so wake-up
@@ -325,8 +327,9 @@ loads. The findings and what was done with each are below.
        qualifying flip-flop inside its recovery window and can tear the
        captured address.
      - A pin rule, as for wake: an access may be issued at an edge at least
-       2 ns after rst_n rises. Not checked at the reset pins of the routed
-       controller, which has no flow yet.
+       2 ns after rst_n rises. The controller's flow leaves its resets
+       untimed (a false path in ``flow/sram_ctrl.sdc``, citing the rule), so
+       recovery at the reset pins is not checked there.
      - ``macro_rw`` releases rst_n 6 ns ahead of the next access, rows rw and
        retention
    * - V4

@@ -73,7 +73,7 @@ Rows still open stand in `signoff/pending`.
 | logic_reset, reset test in the timed model (unknown outputs) | at most 0 | 0 | tt (section 8, `signoff sim` outside CI) | met |
 | flow_violations, routed controller (section 2.2) | at most 0 | 0 | slow and fast Liberty corners | met, outside the CI run |
 | flow_slack_slow and flow_slack_fast, worst setup or hold slack with a 5% derate (section 2.2) | at least 0 | 0.183 ns and 0.241 ns | slow and fast Liberty corners | met, outside the CI run |
-| model_agreement, timed model against the far-row read path (section 8) | within 15% | see section 8 | every corner | open until the CI run
+| model_agreement, timed model against the far-row read path (section 8.5) | within 15% | -1.9% to -3.7% | every corner (`signoff sim` outside CI) | met |
 
 The rows of the project's own configuration hold the margins of the design
 reviews (`doc/design_review.rst`).
@@ -97,6 +97,7 @@ reviews (`doc/design_review.rst`).
 | trim_table, trim_table_ends, trim_table_low_supply (L7) | table not below the pick | 0 | every trim point | met |
 | trim_table_split and its two companions (L7) | at least 100 mV | 115.3 mV | ss_cold, 85 C | met |
 | power_reads | at most 0 | 0 | tt | met |
+| model_split, the model's split at the table's code (section 8.5) | at least 100 mV | 159.7 mV | tt (`signoff sim` outside CI) | met |
 
 ### 2.1 Drawn column
 
@@ -152,12 +153,34 @@ the macro bears on the bench.
 
 The routed netlist (`build/flow/results/ihp-sg13g2/sram_ctrl/base/6_final.v`)
 is not the one that the macro's benches simulate, which is Yosys's
-`build/ctrl/sram_ctrl.v`. The flow keeps the 29 logic cells and adds 8
-clock-tree buffers, 4 buffers that split the fanout of 20 on rst_data_n and
-a tie cell on the access flip-flop's D input, and its synthesis takes
-sg13g2_nor2b_2 for the read enable where `synth/synth.tcl` takes
-sg13g2_nor2b_1. The controller grows from 762 to 814 transistors (both
-netlists through `tools/verilog_to_spice.py` and `tools/device_count.py`).
+`build/ctrl/sram_ctrl.v` (`signoff/pending`, ctrl_flow_netlist). The flow
+keeps the 29 logic cells of `synth/synth.tcl` and adds 8 clock-tree
+buffers, 4 buffers that split the fanout of 20 on rst_data_n and a tie cell
+on the access flip-flop's D input, and its synthesis takes sg13g2_nor2b_2
+for the read enable where Yosys's takes sg13g2_nor2b_1. The controller grows
+from 762 to 814 transistors. OpenROAD also writes the ports in an order of
+its own, while the macro instantiates the controller by position.
+
+The routed netlist was tried in the macro outside CI, converted in Yosys's
+port order, at the points where the rows that it moves have the least
+margin (`signoff sim signoff/sram16x16.toml BENCH --corner C [--at
+temp=85]`):
+
+| Bench, point | Yosys's netlist (CI of 031b2cd) | Routed netlist |
+|---|---|---|
+| model, tt: access (model, transistors) | 1.798 ns, 1.848 ns (outside CI) | 1.935 ns, 1.985 ns |
+| trim, ss_cold at 85 C: access, split at code 2 | 3.015 ns, 115.3 mV | 3.229 ns, 115.5 mV |
+| macro_wake, ss_cold at 85 C: release, wake | 5.477 ns, 19.229 ns | 5.199 ns, 19.410 ns |
+| macro_rw, ff_hot: vvc and vvp droop | 95.63%, 95.16% | not finished |
+
+The clock tree makes the strobes about 0.14 ns later at tt and 0.21 ns at
+the slow corner; the release comes earlier because rst_data_n reaches its 20
+flip-flops through four buffers. The macro_rw run at ff_hot, which judges
+the controller rail's droop (0.63% of margin) under the eight clock
+buffers, had taken 97 CPU minutes alone, longer than each macro_rw run of
+the CI run of 031b2cd beside the rest, when it was stopped unfinished. The
+routed netlist stays out of the macro until that run ends and its time in
+CI is known.
 
 ## 3. Pins
 
@@ -270,10 +293,10 @@ and `signoff`, the sign-off command that judges every row. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 is on the list in `signoff/pending`.
 
-Set-up on a fresh machine, then the build:
-
-    apt-get install -y make patch && python3 -m pip install numpy pytest
-    make all
+On a fresh machine two commands do the set-up as well. Each builds with
+`make all`, which first installs numpy, pytest and the klayout module with
+pip, and patch with apt, where they are missing, and then builds the leaf
+netlists, the controller and the drawn column.
 
 The main job, the trim search and read access of the far row at the typical
 corner, prints the chosen code, split and access time in about five
@@ -303,6 +326,12 @@ CI, with its results in `build/crossings/`:
 
     make crossings
 
+The datasheet's curves (`doc/datasheet.rst`) from a whole sign-off run in
+`build/signoff/sram16x16/spec`, which needs matplotlib
+(`python3 -m pip install matplotlib`):
+
+    make plots
+
 `.ci/run` does the set-up, the build and `make check`, and prints
 `signoff/pending`.
 
@@ -317,10 +346,11 @@ CI, with its results in `build/crossings/`:
 | `model/` | timed SystemVerilog model of the macro and its figures at tt |
 | `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
 | `layout/` | Magic Tcl script of the drawn column and the layout-rule check |
+| `tools/` | controller netlist to SPICE, device count, the main job's printout, the flow's report reader and the datasheet's curves |
 | `make/` | make rules of the controller, its flow, the layout and the layout-rule check |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | tests of the measurement code, cases and planted faults |
-| `doc/` | design review, design failures, solver settings, crossings and the column layout plot |
+| `doc/` | datasheet and its curves, design review, design failures, solver settings, crossings, and the records of rows out of reach (`doc/records/`) |
 
 ## 7. Run records
 
@@ -347,6 +377,16 @@ every process it waited for).
 | bitcell_snm, 110 runs | 2.5 CPU minutes (1.0) |
 | Whole CI run | 784 CPU minutes (782.8 user, 1.5 system) in 102 minutes on 8 cores |
 
+The benches added since then were timed outside CI, each run alone with
+`signoff sim`:
+
+| Bench | CPU time |
+|---|---|
+| model, one corner (seven ngspice runs and Icarus) | about 3.5 CPU minutes, 17.5 for the five corners |
+| ctrl_flow, the stock flow and its checks | 1.9 CPU minutes |
+| ctrl_bench, Icarus | under 0.1 CPU minutes |
+| planted faults of the model and the controller | one model run at tt, and the controller bench |
+
 The run is well past the 358 CPU minutes of 080f711 and the 200 that would
 let it land within 120 minutes on a machine with 2 cores. macro_rw on gear
 (the trapezoidal rule stops at its power-down entry at fs_hot,
@@ -364,25 +404,24 @@ din[15:0], trim[1:0] and dout[15:0] as vectors and no supplies.
 
 ### 8.1 Parameters
 
-Every parameter is a real module parameter. The table below lists them with
-the figures of `model/timing_tt.svh`, which are placeholders read from the
-CI run of 031b2cd (access at code 2 and release) and from the waveforms of
-that read path at tt in the CI run of 15ef5de (the split into stages), to be
-replaced by the model bench's table. The leakage figures are ff_hot's, the
-only corner at which leakage was run.
+Every parameter is a real module parameter. The model bench (section 8.5)
+measures them at each corner; the table below lists them with the figures of
+`model/timing_tt.svh`, its table at tt (`signoff sim signoff/sram16x16.toml
+model --corner tt`, outside CI, schematic blocks with the extracted column
+and Yosys's controller netlist), which the controller bench uses.
 
 | Parameter | Figure | tt |
 |---|---|---|
-| T_CLK_ROW_NS | clock at the pin to row_en_n falling | 0.690 ns |
-| T_ROW_WL_NS | row_en_n to the far wordline at 50% | 0.290 ns |
-| T_SE0_NS to T_SE3_NS | row_en_n to sae at 50% at codes 0 to 3 | 0.341, 0.401, 0.461, 0.504 ns |
-| T_SENSE_OUT_NS | sae to the slowest dout bit at 90% | 0.688 ns |
-| SPLIT_MV_PER_NS | growth of the far row's bitline split after the wordline | 937 mV/ns |
-| T_RELEASE_NS | wake at 50% to release (ready high) | 3.24 ns |
-| I_CELL_NA | power-down leakage of one bitcell | 1.395 nA |
-| I_DUMMY_NA | power-down leakage of one dummy cell | 0 nA |
-| I_HEADER_P_NA, I_HEADER_C_NA | periphery header (7 units), controller header (3 units) | 65.8 nA, 28.2 nA |
-| I_ALWAYS_ON_NA | always-on gates, clamps and holds | 16.6 nA |
+| T_CLK_ROW_NS | clock at the pin to row_en_n falling | 0.692 ns |
+| T_ROW_WL_NS | row_en_n to the far wordline at 50% | 0.297 ns |
+| T_SE0_NS to T_SE3_NS | row_en_n to sae at 50% at codes 0 to 3 | 0.336, 0.398, 0.463, 0.511 ns |
+| T_SENSE_OUT_NS | sae to the slowest dout bit at 90% | 0.643 ns |
+| SPLIT_MV_PER_NS | far row's split at sae over the time from the wordline's 50% to sae, at the table's code | 964 mV/ns |
+| T_RELEASE_NS | wake at 50% to release (ready high) | 3.17 ns |
+| I_CELL_NA | power-down leakage of one bitcell | 0.028 nA |
+| I_DUMMY_NA | power-down leakage of one dummy cell | 0.001 nA |
+| I_HEADER_P_NA, I_HEADER_C_NA | periphery header (7 units), controller header (3 units) | 0.80 nA, 0.34 nA |
+| I_ALWAYS_ON_NA | always-on power sequencer | 7.5 nA |
 
 A bench gives the figures of a corner in an include file with one line
 `.NAME(value),` for each parameter. A parameter list may not end with a
@@ -412,9 +451,13 @@ code on trim, and access_ns and split_mv read -1 while that code is unknown.
 The 68 dummy cells are the 36 beside the array in `spice/sram16x16.spice`
 and two in each of the 16 columns of `spice/sram_column.spice`;
 `tests/test_model.py` counts them and the bitcells from the netlists. With
-the tt figures the model gives 1.839 ns of access and 160.2 mV of split at
-code 2, 467.7 nA of leakage, and 8.089 ns of wake_ns for wake exactly t_wake
-ahead of an edge.
+the tt figures the model gives 1.798 ns of access and 159.7 mV of split at
+code 2, 15.8 nA of leakage, and 8.048 ns from wake to the first read's data
+with wake exactly t_wake ahead of the edge that reads. The split holds at
+the table's code only: the wordline is still rising while the bitline
+develops, so the split grows faster than the development time
+(`doc/failures.rst` 7.3), and the split of another code is the trim
+bench's.
 
 ### 8.3 Behaviour
 
@@ -477,6 +520,9 @@ run outside CI, with the RTL in the model at the tt figures.
 | logic_bench, failed checks of 1989 | 0 | at most 0 |
 | logic_reset, unknown outputs | 0 | at most 0 |
 
+`make ctrl-bench` on the model bench's table at tt (`model/timing_tt.svh`,
+section 8.1) gave the same two figures.
+
 The planted fault `tests/faults/ctrl_strobes_unqualified.patch` takes the
 strobes straight from the clock gates, without the reset flop. In a copy
 with the patch the same command gave 29 failed checks and 65 unknown
@@ -486,3 +532,52 @@ strobes were unknown at release after wakes in the high phase. Its
 --only faults` ran the patched copy's logic_bench at 29 (at most 0), but its
 clean reference run takes every row of the specification, the
 whole-macro benches included, and was not run to the end.
+
+### 8.5 Model bench
+
+The bench model (`benches/model.py`) measures the model's table at each
+corner from the blocks of the read path, each driven by its real driver and
+loaded by its real next stage, in decks of their own at the corner:
+
+| Deck | Blocks | Figures |
+|---|---|---|
+| controller | clock buffer, sram_ctrl, sram_strobes; loaded by the decoder and the sense-enable delay | clock to row_en_n, clock to the launch se_go |
+| sense_delay | sram_se_delay at each code, launched from a kit buffer; loaded by 16 sense amplifiers and the sae wiring | launch to sae at codes 0 to 3 |
+| column | strobes, decoder and drivers, the sense-enable delay at the table's code, two extracted columns reading 1 and 0, 14 more cells and sense amplifiers, the output stage into 10 fF | row_en_n to the far wordline, split at sae, sae to dout |
+| release | sram_power_ctrl with the headers and decoupling of both rails | wake to release |
+| leakage | one cell holding 1 with its bitlines at 0 V, one dummy cell, one header unit off, the power sequencer in power-down | current of each |
+
+It writes the table as `timing.svh` in its run folder, runs `benches/model_tb.sv`
+in Icarus (far row read as 1 and as 0, then a wake t_wake ahead of the edge
+that reads), and runs the far-row read path of the trim bench at the table's
+code on transistors (an idle edge, a read of 1, a write of 0 and a read of
+0, at the header's tolerance). It prints the table, the model's access,
+split, wake and leakage, the transistors' access (read_path_access_ns) and
+access_error_pct, which the locked row model_agreement holds within 15%.
+The project's row model_split holds the model's split at the table's code
+at tt at 100 mV or more.
+
+The table below gives its figures from `signoff sim signoff/sram16x16.toml
+model --corner C`, run outside CI as the bench was written, with Yosys's
+controller netlist; at tt it was run again with the stock flow's netlist
+(section 2.2). Each run took about 3.5 CPU minutes.
+
+| Corner | Model access | Transistors | Error | Model split | Model leakage |
+|---|---|---|---|---|---|
+| tt | 1.798 ns | 1.848 ns | -2.69% | 159.7 mV | 15.8 nA |
+| tt, flow netlist | 1.935 ns | 1.985 ns | -2.50% | 159.8 mV | 15.8 nA |
+| ss_cold | 2.865 ns | 2.954 ns | -3.01% | | 1.6 nA |
+| sf_cold | 2.203 ns | 2.287 ns | -3.67% | 134.1 mV | 2.5 nA |
+| fs_hot | 2.348 ns | 2.394 ns | -1.94% | 160.6 mV | 144.9 nA |
+| ff_hot | 1.281 ns | 1.312 ns | -2.38% | | 531.5 nA |
+
+The split was not printed at ss_cold and ff_hot, whose runs came before the
+model computed it at time 0 (`doc/failures.rst` 7.4); their columns gave
+118.7 mV and 193.1 mV. The model's leakage at ff_hot reads 13.6% above the
+whole macro's 467.7 nA (doc/datasheet.rst section 7).
+
+The planted fault `tests/faults/se_delay_tap_early.patch` wires the tap of
+code 2 to the fourth stage instead of the sixth. On a patched copy the
+bench at tt gave T_SE2_NS equal to T_SE1_NS (0.4038 ns) and a model split of
+79.8 mV, so model_split fails; its [[fault]] entry names that row.
+
