@@ -24,12 +24,11 @@ import trim_table  # noqa: E402
 
 
 # Solver settings of each bench (doc/solver.rst records the comparison)
-# macro_rw runs gear, the header's method: the trapezoidal rule stopped with
-# 'timestep too small' on vdd at its power-down entry at fs_hot. macro_wake
-# ran the trapezoidal rule through both its power-down entries at all ten of
-# its points (doc/solver.rst 2.6, 2.7).
+# macro_rw and macro_wake run gear, the header's method: the trapezoidal rule
+# stopped with 'timestep too small' on vdd at a power-down entry, macro_rw's
+# at fs_hot and macro_wake's at fs_hot, -40 C (doc/solver.rst 2.6, 2.7).
 OPTIONS = {"macro_rw": "klu", "macro_power": "klu method=trap", "macro_leakage": "klu",
-           "macro_wake": "klu method=trap"}
+           "macro_wake": "klu"}
 MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55, "macro_wake": 55}
 
 

@@ -703,3 +703,13 @@ timing, not simulation) and 7.10 to 7.11 from the drawn leaf schematics.
    The first drawing of ``sram_dout`` left the NAND output unlabelled, so
    xschem named it net1 instead of dq_n. The netlist still matched, but the
    net-name comparison caught it; the wire carries its label now.
+
+7.12 The trapezoidal rule stopped the wake bench at fs_hot, -40 C
+   In the CI run of ba4300e, the first on the drawn leaf schematics, the
+   wake bench stopped at fs_hot, -40 C with 'timestep too small' on vdd at
+   1.134 us, its second power-down entry, as macro_rw had at fs_hot
+   (6.9, 6.12). The drawn leaves give the same devices and connections in
+   another order, which was enough to move the solver onto the stall; the
+   other nine points ran and met their rows. The wake bench now runs gear
+   (``doc/solver.rst`` 2.7). That CI run ended SIGNOFF FAIL for this reason
+   alone, and CI has not been run whole since the change.

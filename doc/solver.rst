@@ -19,13 +19,13 @@ in their own decks, where a later ``.options`` line overrides it:
    * - Bench
      - Setting
      - Reason
-   * - ``macro_rw``
+   * - ``macro_rw``, ``macro_wake``
      - gear, ``reltol = 1e-4``, KLU
-     - the trapezoidal rule stopped at the power-down entry at fs_hot (2.6)
-   * - ``macro_wake``, ``macro_power``
+     - the trapezoidal rule stopped at a power-down entry, macro_rw's at
+       fs_hot (2.6) and macro_wake's at fs_hot, -40 C (2.7)
+   * - ``macro_power``
      - trapezoidal, ``reltol = 1e-4``, KLU
-     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1); the
-       wake bench ran through its power-downs at all ten points (2.7)
+     - the same reads as gear to 6 ps, 1.4 to 1.5 times faster (2.1)
    * - ``macro_leakage``
      - gear, ``reltol = 1e-4``, KLU
      - a flat power-down, where the method makes no difference
@@ -459,6 +459,28 @@ shorter power-down saves a third of the points but only a sixth of the CPU
 time, as a point of power-down costs fewer iterations than one after a
 wake, so the bench keeps the 1 us of its plan. Gear took about 1.2 times
 the CPU time of the trapezoidal rule here (ff_hot, 300 ns).
+
+In the CI run of ba4300e, on the drawn leaf schematics (the same devices
+and connections as the typed-out ones, in another order), the wake bench
+stopped at fs_hot, -40 C with 'timestep too small' on vdd at 1.134 us, at
+its second power-down entry; the other nine points ran. The bench now runs
+gear, as this section foresaw. The failing point and the slowest one were
+run again on gear outside CI (``signoff sim signoff/sram16x16.toml
+macro_wake --corner C --at temp=T``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Point
+     - Trapezoidal (CI run of ba4300e)
+     - Gear
+   * - fs_hot, -40 C
+     - stopped at 1.134 us
+     - release 4.079 ns, wake 18.556 ns, no read wrong, 18 minutes alone
+   * - ss_cold, 85 C
+     - release 5.477 ns, wake 19.229 ns
+     - release 5.464 ns, wake 19.235 ns, no read wrong, 18 minutes alone
 
 2.8 Trim search from the table's code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -42,12 +42,18 @@ a read.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit 031b2cd on 2026-12-26 and 27 (`signoff run signoff/sram16x16.toml`
-inside `.ci/run`, on a clean clone with an empty HOME). The later commits
-change the records, and restructure the trim bench's prediction and skip
-code without changing what it computes (its tests, and the main job below on
-64c72d1, which gave the figures of that CI run); CI has not been run on them
-whole. Every bench simulates the drawn and extracted bit
+commit ba4300e on 2026-12-27 (`signoff run signoff/sram16x16.toml` inside
+`.ci/run`, on a clean clone with an empty HOME), the first on the drawn leaf
+schematics, the model and controller benches and the flow. That run ended
+SIGNOFF FAIL on one point alone: the wake bench stopped at fs_hot, -40 C on
+the trapezoidal rule (`doc/failures.rst` 7.12), so release, wake_ends and
+wake_reads were not measured there, and the bench now runs gear. Their
+figures below are the worst of the nine points that ran, which gave the
+figures of the CI run of 031b2cd to the printed digit. On gear, outside CI,
+fs_hot at -40 C gave release 4.079 ns, wake 18.556 ns and no wrong read,
+and ss_cold at 85 C release 5.464 ns and wake 19.235 ns (`doc/solver.rst`
+2.7). CI has not been run whole since.
+Every bench simulates the drawn and extracted bit
 column (section 2.1), its capacitors scaled with the kit's capacitor corner,
 in the schematic of the rest of the macro, where the kit's cparasitic stand
 in as estimated wire loads; bitcell_snm simulates the bitcell's schematic.
@@ -63,17 +69,17 @@ Rows still open stand in `signoff/pending`.
 | pd_leakage_stretch | at most 300 nA | 467.7 nA | ff_hot | missed (stretch goal) |
 | active_power, write and read alternating at 100 MHz | at most 0.5 mW | 0.259 mW | tt | met |
 | read_snm, bitcell read SNM (schematic) | at least 150 mV | 161.9 mV | fs_hot, 85 C | met |
-| read_snm_mismatch, least of 100 samples (schematic) | at least 80 mV | 165.4 mV | tt | met |
-| split, bitline split at sense enable after trim | at least 100 mV | 115.3 mV | ss_cold, 85 C | met |
+| read_snm_mismatch, least of 100 samples (schematic) | at least 80 mV | 182.7 mV | tt | met |
+| split, bitline split at sense enable after trim | at least 100 mV | 115.2 mV | ss_cold, 85 C | met |
 | trim, split after the trim search | at least 100 mV | 101.3 mV | ff_hot, 85 C (code 1) | met |
 | read_access, clock to valid dout after trim | at most 5 ns | 3.015 ns | ss_cold, 85 C | met |
 | read_access_stretch | at most 3.5 ns | 3.015 ns | ss_cold, 85 C | met (stretch goal) |
 | sa_offset, mean and 3 sigma of 50 samples | within 40 mV | -27.4 mV to 28.2 mV | tt | met |
-| logic_bench, controller bench in the timed model (failed checks) | at most 0 | 0 | tt (section 8, `signoff sim` outside CI) | met |
-| logic_reset, reset test in the timed model (unknown outputs) | at most 0 | 0 | tt (section 8, `signoff sim` outside CI) | met |
-| flow_violations, routed controller (section 2.2) | at most 0 | 0 | slow and fast Liberty corners | met, outside the CI run |
-| flow_slack_slow and flow_slack_fast, worst setup or hold slack with a 5% derate (section 2.2) | at least 0 | 0.183 ns and 0.241 ns | slow and fast Liberty corners | met, outside the CI run |
-| model_agreement, timed model against the far-row read path (section 8.5) | within 15% | -1.9% to -3.7% | every corner (`signoff sim` outside CI) | met |
+| logic_bench, controller bench in the timed model (failed checks) | at most 0 | 0 | tt (section 8.4) | met |
+| logic_reset, reset test in the timed model (unknown outputs) | at most 0 | 0 | tt (section 8.4) | met |
+| flow_violations, routed controller (section 2.2) | at most 0 | 0 | slow and fast Liberty corners | met |
+| flow_slack_slow and flow_slack_fast, worst setup or hold slack with a 5% derate (section 2.2) | at least 0 | 0.183 ns and 0.241 ns | slow and fast Liberty corners | met |
+| model_agreement, timed model against the far-row read path (section 8.5) | within 15% | -3.67% (-1.94% to -3.67%) | sf_cold | met |
 
 The rows of the project's own configuration hold the margins of the design
 reviews (`doc/design_review.rst`).
@@ -88,16 +94,16 @@ reviews (`doc/design_review.rst`).
 | dout_held | at most 100 mV | 0.42 mV | fs_hot | met |
 | vvp_droop (DR11, C1, L4) | at least 95% | 95.16% | ff_hot | met |
 | vvc_droop (DR11) | at least 95% | 95.63% | ff_hot | met |
-| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C | met |
-| wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C | met |
-| wake_reads (L1) | at most 0 | 0 | every corner and both ends | met |
+| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C (fs_hot, -40 C not measured in CI) | met at nine points |
+| wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C (fs_hot, -40 C not measured in CI) | met at nine points |
+| wake_reads (L1) | at most 0 | 0 | nine points (fs_hot, -40 C not measured in CI) | met at nine points |
 | bitline_dip (C1, L6) | at most 100 mV | 352.0 mV | ff_hot, 85 C | missed, out of reach (`doc/failures.rst` 5.4) |
-| trim_headroom (L2) | at least 120 mV | 170.0 mV | ss_cold, 85 C | met |
-| read_asymmetry (L3) | within 2 mV | -1.24 mV | tt | met |
+| trim_headroom (L2) | at least 120 mV | 169.8 mV | ss_cold, 85 C | met |
+| read_asymmetry (L3) | within 2 mV | -1.12 mV | tt | met |
 | trim_table, trim_table_ends, trim_table_low_supply (L7) | table not below the pick | 0 | every trim point | met |
-| trim_table_split and its two companions (L7) | at least 100 mV | 115.3 mV | ss_cold, 85 C | met |
+| trim_table_split and its two companions (L7) | at least 100 mV | 115.2 mV | ss_cold, 85 C | met |
 | power_reads | at most 0 | 0 | tt | met |
-| model_split, the model's split at the table's code (section 8.5) | at least 100 mV | 159.7 mV | tt (`signoff sim` outside CI) | met |
+| model_split, the model's split at the table's code (section 8.5) | at least 100 mV | 159.7 mV | tt | met |
 
 ### 2.1 Drawn column
 
@@ -376,6 +382,16 @@ every process it waited for).
 | sa_offset in sram_column, 50 samples, beside the start of sram16x16 | 36 minutes from deck to last file, with twice as many runs as cores (8.3) |
 | bitcell_snm, 110 runs | 2.5 CPU minutes (1.0) |
 | Whole CI run | 784 CPU minutes (782.8 user, 1.5 system) in 102 minutes on 8 cores |
+
+The CI run of ba4300e (2026-12-27, the same machine and set-up) took 115
+minutes from start to end. It stopped at `make check` on SIGNOFF FAIL
+(`doc/failures.rst` 7.12), so `.ci/run` printed no CPU time; the CPU
+minutes of its benches, summed from each run's deck to its last file, were:
+macro_rw 458.6, trim 158.7, macro_wake 141.0 (nine points on the
+trapezoidal rule, the tenth stopped), sa_offset 21.2, macro_power 19.1,
+model 16.8, macro_leakage 7.8, bitcell_snm 4.0, ctrl_flow 1.7 and
+ctrl_bench under 0.1, about 829 in all before the sram_column configuration
+and the build. On gear the wake bench takes about 1.2 times as long.
 
 The benches added since then were timed outside CI, each run alone with
 `signoff sim`:
