@@ -396,14 +396,6 @@ def read_path_plan():
     return result
 
 
-def read_path_deck(read_plan, code, header, netlist, column):
-    """The trim bench's far-row read path at the header's tolerance: access needs no tighter one (doc/solver.rst 2.2)."""
-    text = trim.deck(read_plan, code, header, netlist, column)
-    if f".options {trim.OPTIONS}" not in text:
-        raise ModelError("the trim deck's options line has moved")
-    return text.replace(f".options {trim.OPTIONS}", f".options {OPTIONS}")
-
-
 def simulate(name, text, folder):
     ngspice_run.run(text, folder, name, minutes=15)
     return macro_post.read_table(Path(folder) / f"{name}.dat")
@@ -428,7 +420,8 @@ def main():
         model = run_model(values, code, os.environ.get("SIGNOFF_CORNER", "unnamed"), folder)
 
         read_plan = read_path_plan()
-        ngspice_run.run(read_path_deck(read_plan, code, header, netlist, column), folder, trim.run_name(code),
+        # access needs no tighter tolerance than the header's (doc/solver.rst 2.2)
+        ngspice_run.run(trim.deck(read_plan, code, header, netlist, column, OPTIONS), folder, trim.run_name(code),
                         minutes=15)
         path = macro_post.read_table(Path(folder) / f"{trim.run_name(code)}.dat")
         timed = [index for index, cycle in enumerate(read_plan.cycles) if cycle.group == trim.TIMED]

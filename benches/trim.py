@@ -130,7 +130,7 @@ def column_wiring(netlist_text):
     return {line: totals[node] for line, node in WIRED.items()}
 
 
-def deck(read_plan, code, header, netlist, column):
+def deck(read_plan, code, header, netlist, column, options=OPTIONS):
     """The read path at one code; netlist is signoff's column, column the copy that the deck includes."""
     text = Path(netlist).read_text()
     wordlines = " ".join(f"wl{row}" for row in range(16))
@@ -140,7 +140,7 @@ def deck(read_plan, code, header, netlist, column):
                                           ["sram_ctrl", "sram_rows", "sram_strobes", "sram_se_delay", "sram_dout",
                                            "sram_power_ctrl", "sram_header", "sram_decap", "sram_bitcell",
                                            "sram_precharge", "sram_write_driver", "sram_sense_amp"])
-    lines += [f".options {OPTIONS}", "",
+    lines += [f".options {options}", "",
               "* supplies through 1 ohm",
               "vsupply   vdd_source  0 {vdd}", "rsupply   vdd_source  vdd  1",
               "vsupply_l vddl_source 0 {vdd}", "rsupply_l vddl_source vddl 1",
