@@ -32,10 +32,12 @@ OPTIONS = {"macro_rw": "klu", "macro_power": "klu method=trap", "macro_leakage":
 MINUTES = {"macro_rw": 115, "macro_power": 55, "macro_leakage": 55, "macro_wake": 55}
 
 
-def includes(header, netlist):
+def includes(header, netlist, folder):
+    """The deck's files, the project's netlists copied without their idle transistors (doc/solver.rst 2.10)."""
     text = Path(netlist).read_text()
-    found = ngspice_run.project_includes(text, ["sram16x16"], extra=[ngspice_run.TOP])
-    return [str(header), str(netlist), os.path.expandvars(ngspice_run.KIT_CELLS)] + [line.split('"')[1] for line in found]
+    found = [line.split('"')[1] for line in ngspice_run.project_includes(text, ["sram16x16"], extra=[ngspice_run.TOP])]
+    netlists = [ngspice_run.idle_free_copy(path, folder) for path in [netlist, *found]]
+    return [str(header), str(netlists[0]), os.path.expandvars(ngspice_run.KIT_CELLS)] + [str(path) for path in netlists[1:]]
 
 
 def main(argv):
@@ -48,7 +50,7 @@ def main(argv):
         plan = sequence.PLANS[bench]()
         joiner = ngspice_run.cell_joiner(Path(netlist).read_text())
         column = ngspice_run.scaled_netlist(netlist, folder)
-        deck = stimulus.deck(plan, code, includes(header, column), OPTIONS[bench], joiner)
+        deck = stimulus.deck(plan, code, includes(header, column, folder), OPTIONS[bench], joiner)
         ngspice_run.run(deck, folder, bench, minutes=MINUTES[bench])
         results = macro_post.figures(bench, macro_post.read_table(Path(folder) / f"{bench}.dat"), vdd)
     except (ngspice_run.BenchError, macro_post.MeasureError, trim_table.TableError, ValueError) as error:

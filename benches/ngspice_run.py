@@ -123,6 +123,49 @@ def scaled_netlist(netlist, folder):
     return copy
 
 
+# A transistor line: name, drain, gate, source, bulk and model
+TRANSISTOR = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_(?:lv|hv)_[np]mos\b", re.I)
+
+
+def idle_free(text):
+    """The netlist text without the transistors whose four terminals are one node.
+
+    Such a device (a tied-off dummy) has no voltage across any of its
+    junctions or its channel, so it carries no current and holds no charge
+    that can move, and ngspice would only evaluate it at every iteration.
+    The lines that continue a dropped device go with it.
+    """
+    lines, dropping = [], False
+    for line in text.splitlines():
+        if dropping and line.lstrip().startswith("+"):
+            continue
+        match = TRANSISTOR.match(line)
+        dropping = bool(match) and len({node.lower() for node in match.groups()}) == 1
+        if not dropping:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def idle_free_copy(path, folder):
+    """The netlist file itself where it has no idle transistor, else a copy in folder without them.
+
+    A copy cannot keep an .include by a relative path, so such a file with an
+    idle transistor is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no netlist {path}")
+    text = path.read_text()
+    kept = idle_free(text)
+    if kept == text.rstrip("\n") + "\n":
+        return path
+    if re.search(r"(?im)^\s*\.include\b", text):
+        raise BenchError(f"{path} includes other files and holds idle transistors")
+    copy = Path(folder) / f"idle_free_{path.name}"
+    copy.write_text(kept)
+    return copy
+
+
 def run(deck_text, folder, name, minutes=30):
     """Run one deck in batch mode on one thread; any ngspice error stops the bench."""
     folder = Path(folder)

@@ -606,3 +606,58 @@ so the five corners take more than the bound before any other bench runs.
 The bound is out of reach of the present benches; ci_cpu_time stays in
 ``signoff/pending`` with 784 CPU minutes as its best figure, for the cut to
 200 CPU minutes that follows once the whole specification is built.
+
+2.10 Idle transistors
+~~~~~~~~~~~~~~~~~~~~~
+
+The drawn column holds 12 NMOS dummies whose four terminals all lie on vss
+(the edge cells and the ends of the sense amplifier's finger rows), and each
+of the 36 dummy cells of the macro holds 4 more. Such a device has no
+voltage across its channel or its junctions, so it carries no current and
+no charge on it can move, yet ngspice evaluates it at every iteration. The
+whole-macro benches include copies of the extracted column and of
+``sram_dummy_cell`` without them (``idle_free`` in
+``benches/ngspice_run.py``), 336 of the macro's 4,568 transistors with the extracted
+column (``tools/device_count.py`` on the deck's files). The
+PMOS dummies, whose bulk is on vdd, stay, since their junctions leak. The
+trim, model and offset benches include the netlists whole: the trim deck
+holds one column and the model's leakage deck one dummy cell, and the
+offset bench's samples could change, as its devices draw their mismatch
+one after another.
+
+Runs on the netlists of this change (``signoff sim`` outside CI, seven runs
+sharing the machine, extracted column):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Point
+     - Every transistor (earlier runs)
+     - Idle transistors left out
+   * - macro_leakage, ff_hot
+     - 467.71 nA, 158.3 CPU s (the same deck by hand, beside the other)
+     - 467.71 nA, 143.2 CPU s
+   * - macro_wake, fs_hot, -40 C (gear)
+     - release 4.079 ns, wake 18.556 ns (2.7)
+     - release 4.0786 ns, wake 18.556 ns, no read wrong, 847 CPU s
+   * - macro_wake, ss_cold, 85 C (gear)
+     - release 5.464 ns, wake 19.235 ns (2.7)
+     - release 5.4644 ns, wake 19.235 ns, no read wrong, 796 CPU s
+   * - macro_wake, ff_hot, 85 C (gear)
+     - release 2.864 ns, wake 17.547 ns (trapezoidal, 2.7)
+     - release 2.8619 ns, wake 17.546 ns, no read wrong, 800 CPU s
+
+The leakage deck, where nothing switches, took 9.6% less CPU time with the
+same leakage to the printed digit.
+
+2.11 Largest step of the wake bench on gear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A largest step of 5 ns stopped the wake bench on the trapezoidal rule (2.5).
+It was tried once more on gear, with the idle transistors left out (2.10),
+beside the runs of 2.10. At ff_hot, 85 C it gave release 2.8619 ns and wake
+17.546 ns in 694 CPU seconds (13% less), at fs_hot, -40 C 4.079 ns and
+18.557 ns in 758 (11% less), both with no read wrong, but at ss_cold, 85 C
+it stopped with 'timestep too small' on vdd at 1.155 us, 3 ns into the
+second power-down. The bench keeps 1 ns.

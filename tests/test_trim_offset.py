@@ -559,3 +559,43 @@ def test_garbled_capacitor_fails_the_scaling(tmp_path, line):
 def test_scaling_a_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.scaled_netlist(tmp_path / "absent.spice", tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Idle transistors
+# -----------------------------------------------------------------------------
+IDLE = """.subckt sram_dummy_cell vdd vss
+XMpu_left vss vss vss vdd sg13_lv_pmos w=0.15u l=0.30u ng=1 m=1
+XMpd_left vss vss vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XMpass_left VSS vss vss vss sg13_lv_nmos
++ w=0.15u l=0.13u
+XMpass_right vss vss vss vdd sg13_lv_nmos w=0.15u l=0.13u
+X3 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+"""
+
+
+def test_idle_free_drops_only_devices_on_one_node():
+    text = ngspice_run.idle_free(IDLE)
+    assert "XMpd_left" not in text and "XMpass_left" not in text and "+ w=0.15u l=0.13u" not in text
+    assert "XMpu_left vss vss vss vdd" in text and "XMpass_right vss vss vss vdd" in text
+    assert "X3 q qb vss vss" in text and text.startswith(".subckt") and text.rstrip().endswith(".ends")
+
+
+def test_idle_free_copy_keeps_a_file_with_nothing_to_drop(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inv a y vdd vss\nX1 y a vss vss sg13_lv_nmos w=0.15u l=0.13u\n.ends\n")
+    assert ngspice_run.idle_free_copy(netlist, tmp_path) == netlist
+    dummy = tmp_path / "dummy.spice"
+    dummy.write_text(IDLE)
+    copy = ngspice_run.idle_free_copy(dummy, tmp_path)
+    assert copy != dummy and copy.read_text() == ngspice_run.idle_free(IDLE)
+
+
+def test_idle_free_copy_of_an_including_file_or_a_missing_one_fails(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".include other.spice\n" + IDLE)
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.idle_free_copy(netlist, tmp_path)
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.idle_free_copy(tmp_path / "absent.spice", tmp_path)
