@@ -124,6 +124,7 @@ def deck(plan, code, includes, options="", joiner="."):
               "set wr_singlescale",
               "set wr_vecnames",
               f"tran 20p {plan.stop_ns:g}n 0 {plan.max_step_ns:g}n uic",
+              "rusage all",
               f"wrdata {name}.dat " + " ".join(saved(name)),
               ".endc",
               ".end"]

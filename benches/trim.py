@@ -201,7 +201,7 @@ def deck(read_plan, code, header, netlist, column, options=OPTIONS):
     saved = "v(clk) v(dout0) v(bl) v(blb) v(sae) v(wl0) v(wl1) " + " ".join(f"v({tap})" for tap in TAPS.values())
     lines += ["", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {read_plan.stop_ns:g}n 0 1n uic",
+              f"tran 20p {read_plan.stop_ns:g}n 0 1n uic", "rusage all",
               f"wrdata {run_name(code)}.dat {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
