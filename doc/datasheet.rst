@@ -16,8 +16,10 @@ The controller is simulated from Yosys's netlist. The stock OpenROAD flow's
 routed netlist adds a clock tree, which made the access about 0.14 ns longer
 at tt (1.935 ns against 1.798 ns, the model bench) and 0.21 ns at ss, 1.08 V,
 85 C (3.229 ns against 3.015 ns, the trim bench) in runs outside CI, with the
-split unchanged (115.5 mV against 115.3 mV). It is not yet part of the
-macro's benches (section 10).
+split unchanged (115.5 mV against 115.3 mV). Its clock-tree buffers draw
+the controller rail to 94.89% of vdd at ff, 1.32 V, 85 C, under the 95%
+that the rail must hold, so it is not yet part of the macro's benches
+(section 10).
 
 1. Features
 -----------
@@ -349,5 +351,5 @@ Every binding row of the specification is met except the ones listed in
 (out of reach after three recorded repairs, ``doc/records``), and the CPU
 time of CI. The stretch leakage of 300 nA is missed. The macro's benches
 simulate Yosys's netlist of the controller, not the stock flow's routed
-netlist, whose clock tree has not yet been run through the whole-macro
-benches.
+netlist, whose clock tree drew the controller rail under 95% of vdd in the
+whole-macro bench at ff, 1.32 V, 85 C (outside CI).

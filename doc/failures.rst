@@ -713,3 +713,15 @@ timing, not simulation) and 7.10 to 7.11 from the drawn leaf schematics.
    other nine points ran and met their rows. The wake bench now runs gear
    (``doc/solver.rst`` 2.7). That CI run ended SIGNOFF FAIL for this reason
    alone, and CI has not been run whole since the change.
+
+7.13 Controller rail droop under the flow's clock tree
+   The macro was run with the flow's routed netlist of the controller in
+   place of Yosys's (``signoff sim signoff/sram16x16.toml macro_rw --corner
+   ff_hot`` outside CI, idle transistors left out). Every read was right, but
+   the controller rail fell to 94.89% of vdd, under the 95% of vvc_droop,
+   where Yosys's netlist gives 95.627% on the same deck. The eight
+   sg13g2_buf_4 of the clock tree and the four reset buffers sit on vvc and
+   switch at every clock edge. The reset row margin fell from 571.5 ps to
+   314.2 ps and held. No fix has been run yet: a clock tree of smaller
+   buffers, or more header units and decoupling on vvc, would each need the
+   ff_hot run again. The macro's benches stay on Yosys's netlist.

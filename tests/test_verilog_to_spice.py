@@ -127,3 +127,46 @@ def test_garbled_netlist_raises(old, new, message):
 def test_empty_netlist_raises():
     with pytest.raises(v2s.NetlistError, match="one module"):
         convert("// nothing here\n")
+
+
+# -----------------------------------------------------------------------------
+# Port order of another netlist
+# -----------------------------------------------------------------------------
+
+def order_of(header):
+    return v2s.one_module(header)
+
+
+ROUTED_ORDER = """module tiny(q_copy, gclk, rst_n, clk, en, d, q);
+  output q_copy; output gclk; input rst_n; input clk; input en;
+  input [1:0] d; output [1:0] q;
+endmodule
+"""
+
+
+def test_ports_follow_the_order_netlist():
+    lines = v2s.convert(TINY, CELLS, "case.v", order=order_of(ROUTED_ORDER)).splitlines()
+    assert lines[2] == ".subckt tiny q_copy gclk rst_n clk en d[1] d[0] q[1] q[0] vvc vss"
+    flop = next(line for line in lines if line.startswith("Xflop "))
+    assert flop.split()[2:4] == ["clk", "d[1]"]
+    assert any(line.startswith("Vtie") and {"q[0]", "q_copy"} <= set(line.split()) for line in lines)
+
+
+def test_ports_like_on_the_command_line(tmp_path):
+    order = tmp_path / "order.v"
+    order.write_text(ROUTED_ORDER)
+    output = tmp_path / "tiny.spice"
+    result = run_tool("--cells", CASES / "cells.spice", "--ports-like", order, "-o", output, CASES / "tiny.v")
+    assert result.returncode == 0, result.stderr
+    assert ".subckt tiny q_copy gclk rst_n clk en d[1] d[0] q[1]" in output.read_text()
+
+
+@pytest.mark.parametrize("header, message", [
+    ("module tiny(gclk, rst_n, clk, en, d, q);\n output gclk; input rst_n; input clk; input en;\n"
+     " input [1:0] d; output [1:0] q;\nendmodule\n", "q_copy"),
+    ("module tiny(q_copy, gclk, rst_n, clk, en, d, q);\n output q_copy; output gclk; input rst_n; input clk;\n"
+     " input en; input [2:0] d; output [1:0] q;\nendmodule\n", "width"),
+])
+def test_order_netlist_with_other_ports_fails(header, message):
+    with pytest.raises(v2s.NetlistError, match=message):
+        v2s.convert(TINY, CELLS, "case.v", order=order_of(header))

@@ -164,29 +164,33 @@ keeps the 29 logic cells of `synth/synth.tcl` and adds 8 clock-tree
 buffers, 4 buffers that split the fanout of 20 on rst_data_n and a tie cell
 on the access flip-flop's D input, and its synthesis takes sg13g2_nor2b_2
 for the read enable where Yosys's takes sg13g2_nor2b_1. The controller grows
-from 762 to 814 transistors. OpenROAD also writes the ports in an order of
-its own, while the macro instantiates the controller by position.
+from 762 to 814 transistors. OpenROAD writes the ports in an order of its
+own, while the macro instantiates the controller by position, so
+`tools/verilog_to_spice.py --ports-like build/ctrl/sram_ctrl.v` writes them
+in Yosys's order and fails where the two netlists differ in ports. Two runs
+of the flow on the same sources gave the same netlist and DEF.
 
-The routed netlist was tried in the macro outside CI, converted in Yosys's
-port order, at the points where the rows that it moves have the least
-margin (`signoff sim signoff/sram16x16.toml BENCH --corner C [--at
-temp=85]`):
+The routed netlist was tried in the macro outside CI (`signoff sim
+signoff/sram16x16.toml BENCH --corner C [--at temp=T]`, idle transistors
+left out as in `doc/solver.rst` 2.10), at the points where the rows that it
+moves have the least margin:
 
-| Bench, point | Yosys's netlist (CI of 031b2cd) | Routed netlist |
+| Bench, point | Yosys's netlist | Routed netlist |
 |---|---|---|
 | model, tt: access (model, transistors) | 1.798 ns, 1.848 ns (outside CI) | 1.935 ns, 1.985 ns |
-| trim, ss_cold at 85 C: access, split at code 2 | 3.015 ns, 115.3 mV | 3.229 ns, 115.5 mV |
-| macro_wake, ss_cold at 85 C: release, wake | 5.477 ns, 19.229 ns | 5.199 ns, 19.410 ns |
-| macro_rw, ff_hot: vvc and vvp droop | 95.63%, 95.16% | not finished |
+| trim, ss_cold at 85 C: access, split at code 2 | 3.015 ns, 115.3 mV (CI of 031b2cd) | 3.229 ns, 115.5 mV |
+| macro_wake, ss_cold at 85 C: release, wake | 5.464 ns, 19.235 ns | 5.193 ns, 19.417 ns |
+| macro_wake, fs_hot at -40 C: release, wake | 4.079 ns, 18.556 ns | 3.863 ns, 18.697 ns |
+| macro_rw, ff_hot: vvc and vvp droop | 95.627%, 95.157% | 94.89%, 95.156% |
+| macro_rw, ff_hot: reset row margin | 571.5 ps | 314.2 ps |
+| macro_rw, ff_hot: CPU time beside three to six other runs | 56.7 minutes | 66.5 minutes |
 
 The clock tree makes the strobes about 0.14 ns later at tt and 0.21 ns at
-the slow corner; the release comes earlier because rst_data_n reaches its 20
-flip-flops through four buffers. The macro_rw run at ff_hot, which judges
-the controller rail's droop (0.63% of margin) under the eight clock
-buffers, had taken 97 CPU minutes alone, longer than each macro_rw run of
-the CI run of 031b2cd beside the rest, when it was stopped unfinished. The
-routed netlist stays out of the macro until that run ends and its time in
-CI is known.
+the slow corner, and the release comes earlier because rst_data_n reaches
+its 20 flip-flops through four buffers. The clock-tree buffers switch on the
+controller rail, which then falls below the 95% of vvc_droop at ff_hot
+(`doc/failures.rst` 7.13), so the routed netlist stays out of the macro
+until the tree or the rail is changed and that run is made again.
 
 ## 3. Pins
 
@@ -352,7 +356,7 @@ The datasheet's curves (`doc/datasheet.rst`) from a whole sign-off run in
 | `model/` | timed SystemVerilog model of the macro and its figures at tt |
 | `benches/` | bench scripts, deck writers, the trim table and the measurement scripts |
 | `layout/` | Magic Tcl script of the drawn column and the layout-rule check |
-| `tools/` | controller netlist to SPICE, device count, the main job's printout, the flow's report reader and the datasheet's curves |
+| `tools/` | controller netlist to SPICE, device count, the main job's printout, the flow's report reader, the datasheet's curves and the table of ngspice's effort a deck |
 | `make/` | make rules of the controller, its flow, the layout and the layout-rule check |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | tests of the measurement code, cases and planted faults |
