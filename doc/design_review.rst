@@ -500,5 +500,7 @@ unchanged. Figures are from the runs named in the last column (CI run of
        side. macro_rw on gear (the trapezoidal rule stops at its power-down
        entry at fs_hot, 2.6) and the ten points of the wake bench outweigh
        that: the CI run of 031b2cd took 784 CPU minutes in 102 minutes on
-       8 cores (README section 7).
+       8 cores. With the idle transistors left out of the whole-macro
+       decks (``doc/solver.rst`` 2.10), the CI run of 2242de3 took 591.5
+       in 81 minutes, still far past the 200 of 2 cores (README section 7).
      - README section 7; ``signoff/pending`` (ci_cpu_time)

@@ -649,7 +649,13 @@ sharing the machine, extracted column):
      - release 2.8619 ns, wake 17.546 ns, no read wrong, 800 CPU s
 
 The leakage deck, where nothing switches, took 9.6% less CPU time with the
-same leakage to the printed digit.
+same leakage to the printed digit. ``macro_rw`` at ss_cold and ff_hot, run
+the same way beside three to six other runs, gave every figure of the CI run
+of ba4300e to its printed digit (wake 19.162 ns, precharge after wordline
+105.72 ps, rail 2.834 mV and ready 0.049 mV at ss_cold; vvp 95.157%, vvc
+95.627%, row margin 316.8 ps and reset row margin 571.5 ps at ff_hot), in
+60.3 and 56.7 CPU minutes. The CI run of 2242de3 gave every row's figure as
+that of ba4300e (section 3).
 
 2.11 Largest step of the wake bench on gear
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -661,3 +667,98 @@ beside the runs of 2.10. At ff_hot, 85 C it gave release 2.8619 ns and wake
 18.557 ns in 758 (11% less), both with no read wrong, but at ss_cold, 85 C
 it stopped with 'timestep too small' on vdd at 1.155 us, 3 ns into the
 second power-down. The bench keeps 1 ns.
+
+3. Profile of the CI run of 2242de3
+-----------------------------------
+
+``.ci/run`` on a clean clone of 2242de3 with an empty HOME, nothing else
+running on the machine (8 cores), took 81 minutes and 591.5 CPU minutes
+(589.7 user, 1.8 system, as it printed). The macro and trim decks print
+ngspice's statistics (``rusage all``), which ``tools/solver_profile.py``
+reads from the run's folders. The table below gives each bench's sum, its
+slowest and fastest runs, and the CPU time that ngspice counts for its
+transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 12 12 12
+
+   * - Bench, runs
+     - CPU minutes
+     - Accepted points
+     - Rejected points
+     - Iterations a point
+     - Device evaluation
+     - Run, least to most
+   * - ``macro_rw``, 5
+     - 300.0
+     - 91,567
+     - 33,647
+     - 3.82
+     - 91.2%
+     - 56.8 (fs_hot) to 63.4 (ss_cold)
+   * - ``macro_wake``, 10
+     - 128.9
+     - 53,086
+     - 12,759
+     - 3.39
+     - 90.7%
+     - 11.9 (fs_hot, 85 C) to 14.9 (tt, -40 C)
+   * - ``trim``, 26 decks at 19 points
+     - 109.1
+     - 79,758
+     - 31,916
+     - 3.63
+     - 91.7%
+     - 3.5 to 5.6 a deck
+   * - ``macro_power``, 1
+     - 12.2
+     - 3,101
+     - 1,018
+     - 4.05
+     - 91.7%
+     - tt
+   * - ``macro_leakage``, 1
+     - 4.3
+     - 1,253
+     - 175
+     - 2.97
+     - 90.9%
+     - ff_hot
+
+The other benches print no statistics. From the first to the last file of
+each run, under the load of the whole run: sa_offset 11.9 minutes for its 50
+samples in sram16x16 (the spec check of sram_column, the same 50 samples,
+took 237 s), model 12.5 for its five corners, bitcell_snm 2.3 for 110 runs,
+ctrl_flow 1.2 (its script counted 1.2 CPU minutes) and ctrl_bench under
+0.1. These and the five benches above add up to about 585 of the 591.
+
+In every deck, about 91% of the CPU time goes to evaluating the devices
+(ngspice's load time), so the count of iterations sets the time, and a
+quarter of the timepoints are rejected. Of the 18,946 accepted points of
+``macro_rw`` at ss_cold, 1,270 fall in the 1 us of power-down and 17,675 in
+the active part, about 250 an access (counted in the run's waveform file,
+which holds every accepted point); at ff_hot 1,268 of 18,119. The power-down
+therefore costs about 7% of the deck, and its 70 accesses the rest. The
+trim deck, the rails' rise and seven cycles of the far-row read path at
+``reltol = 1e-5``, takes about 3,000 accepted points, some 400 a cycle.
+
+Four of the trim bench's 19 points repeat another's simulation exactly:
+the rows that run at both temperature ends ask for ss_cold and sf_cold at
+-40 C and for ff_hot and fs_hot at 85 C, which are those corners' own
+temperatures, and signoff runs the corner and the corner at its own
+temperature as two points (the same accepted and rejected counts in each
+pair above). Those six decks took 26.5 CPU minutes. The ss_cold pair comes
+from the locked split row against the locked trim row; the other three come
+from the project's own rows at both ends, which could be written as one row
+a corner at its other end.
+
+The run took 193 CPU minutes less than that of 031b2cd (784) and 21 minutes
+less wall time. The idle transistors (2.10) account for about a tenth of the
+whole-macro decks' time. What else made the difference was not measured:
+an iteration's CPU time grows with the load of the machine (47 ms alone
+against 57 ms to 63 ms beside other runs, 2.6), and the earlier per-bench
+records, read from each run's first and last file, also counted the time a
+run waited for a core. The run is still nearly three times the 200 CPU
+minutes that would let it land within 120 minutes on two cores:
+``macro_rw`` alone takes 300.

@@ -13,7 +13,7 @@ import solver_profile  # noqa: E402
 def log(iterations=1578, accepted=414, rejected=86, analysis=10.0, load=9.1):
     return (f"Total iterations = 2115\nTransient iterations = {iterations}\nTransient timepoints = {accepted}\n"
             f"Accepted timepoints = {accepted}\nRejected timepoints = {rejected}\n"
-            f"Total analysis time (seconds) = {analysis + 1}\nTransient analysis time (seconds) = {analysis}\n"
+            f"Total analysis time (seconds) = {analysis + 1}\nTransient analysis time = {analysis}\n"
             f"Matrix load time = {load + 0.5}\nTransient load time = {load}\n")
 
 

@@ -18,7 +18,7 @@ FIELDS = {
     "iterations": "Transient iterations",
     "accepted": "Accepted timepoints",
     "rejected": "Rejected timepoints",
-    "analysis_s": "Transient analysis time (seconds)",
+    "analysis_s": "Transient analysis time",
     "load_s": "Transient load time",
 }
 

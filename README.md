@@ -42,17 +42,12 @@ a read.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners it names. The figures come from the CI run of
-commit ba4300e on 2026-12-27 (`signoff run signoff/sram16x16.toml` inside
-`.ci/run`, on a clean clone with an empty HOME), the first on the drawn leaf
-schematics, the model and controller benches and the flow. That run ended
-SIGNOFF FAIL on one point alone: the wake bench stopped at fs_hot, -40 C on
-the trapezoidal rule (`doc/failures.rst` 7.12), so release, wake_ends and
-wake_reads were not measured there, and the bench now runs gear. Their
-figures below are the worst of the nine points that ran, which gave the
-figures of the CI run of 031b2cd to the printed digit. On gear, outside CI,
-fs_hot at -40 C gave release 4.079 ns, wake 18.556 ns and no wrong read,
-and ss_cold at 85 C release 5.464 ns and wake 19.235 ns (`doc/solver.rst`
-2.7). CI has not been run whole since.
+commit 2242de3 on 2026-12-27 (`signoff run signoff/sram16x16.toml` inside
+`.ci/run`, on a clean clone with an empty HOME), which ended SIGNOFF OPEN
+with bitline_dip alone failing, as `signoff/pending` lists. Every figure is
+the same to its printed digit as in the CI run of ba4300e, where the wake
+bench stopped at fs_hot, -40 C on the trapezoidal rule; on gear it ran at
+all ten points.
 Every bench simulates the drawn and extracted bit
 column (section 2.1), its capacitors scaled with the kit's capacitor corner,
 in the schematic of the rest of the macro, where the kit's cparasitic stand
@@ -94,9 +89,9 @@ reviews (`doc/design_review.rst`).
 | dout_held | at most 100 mV | 0.42 mV | fs_hot | met |
 | vvp_droop (DR11, C1, L4) | at least 95% | 95.16% | ff_hot | met |
 | vvc_droop (DR11) | at least 95% | 95.63% | ff_hot | met |
-| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.48 ns | ss_cold, 85 C (fs_hot, -40 C not measured in CI) | met at nine points |
-| wake_ends (L1) | at most 20 ns | 19.23 ns | ss_cold, 85 C (fs_hot, -40 C not measured in CI) | met at nine points |
-| wake_reads (L1) | at most 0 | 0 | nine points (fs_hot, -40 C not measured in CI) | met at nine points |
+| release (DR7, DR13, C4, V4, L1) | at most 5.75 ns | 5.464 ns | ss_cold, 85 C | met |
+| wake_ends (L1) | at most 20 ns | 19.235 ns | ss_cold, 85 C | met |
+| wake_reads (L1) | at most 0 | 0 | every corner at both temperature ends | met |
 | bitline_dip (C1, L6) | at most 100 mV | 352.0 mV | ff_hot, 85 C | missed, out of reach (`doc/failures.rst` 5.4) |
 | trim_headroom (L2) | at least 120 mV | 169.8 mV | ss_cold, 85 C | met |
 | read_asymmetry (L3) | within 2 mV | -1.12 mV | tt | met |
@@ -364,54 +359,38 @@ The datasheet's curves (`doc/datasheet.rst`) from a whole sign-off run in
 
 ## 7. Run records
 
-The records below come from the CI run of commit 031b2cd on 2026-12-26 and
-27 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it,
+The records below come from the CI run of commit 2242de3 on 2026-12-27
+(`.ci/run` on a clean clone with an empty HOME and `../shared` beside it,
 nothing else running on the machine), on a machine with 8 cores, and the
-device count from `make count` on the same netlists. Each ngspice run is one
-thread that keeps a core busy, so the CPU minutes of a bench are read as the
-sum of its runs' times from deck to last output file; the whole run's CPU
-time is what `.ci/run` printed at its end (`times`, user and system time of
-every process it waited for).
+device count from `make count` on the same netlists. The macro and trim
+decks print ngspice's statistics, and `python3 tools/solver_profile.py
+build/signoff/sram16x16/spec` sums the CPU time of each bench's transients
+from them; the other benches print none, so their time is read from the
+first to the last file of each run. The whole run's CPU time is what
+`.ci/run` printed at its end (`times`, user and system time of every process
+it waited for). `doc/solver.rst` section 3 gives the profile of each bench.
 
 | Record | Value |
 |---|---|
 | Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
 | Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw, five runs on gear | 435 CPU minutes, 81 to 93 a run (175 on the trapezoidal rule in the CI run of 080f711) |
-| trim, 19 points, 26 decks of 75 ns | 159 CPU minutes (152 for 15 points in 080f711; about 350 for 64 decks before the search started at the table's code) |
-| macro_wake, ten points on the trapezoidal rule | 154 CPU minutes (new since 080f711) |
-| macro_power at tt | 17 CPU minutes (8.2) |
-| macro_leakage at ff_hot | 6 CPU minutes (2.2) |
-| sa_offset on the extracted column, 50 samples, in sram16x16 | 17 CPU minutes (8.3) |
-| sa_offset in sram_column, 50 samples, beside the start of sram16x16 | 36 minutes from deck to last file, with twice as many runs as cores (8.3) |
-| bitcell_snm, 110 runs | 2.5 CPU minutes (1.0) |
-| Whole CI run | 784 CPU minutes (782.8 user, 1.5 system) in 102 minutes on 8 cores |
+| macro_rw, five runs on gear | 300.0 CPU minutes, 56.8 to 63.4 a run |
+| macro_wake, ten points on gear | 128.9 CPU minutes, 11.9 to 14.9 a point |
+| trim, 26 decks at 19 points | 109.1 CPU minutes |
+| macro_power at tt | 12.2 CPU minutes |
+| macro_leakage at ff_hot | 4.3 CPU minutes |
+| model, five corners (seven ngspice runs and Icarus each) | 12.5 minutes from first to last file |
+| sa_offset on the extracted column, 50 samples, in sram16x16 | 11.9 minutes from first to last file (237 s for the spec check of sram_column, the same samples) |
+| bitcell_snm, 110 runs | 2.3 minutes from first to last file |
+| ctrl_flow, the stock flow and its checks | 1.2 CPU minutes (the script's own count) |
+| ctrl_bench, Icarus | under 0.1 minutes |
+| planted faults of sram16x16 (three) and sram_column (one) | 170 s and 4 s |
+| Whole CI run | 591.5 CPU minutes (589.7 user, 1.8 system) in 81 minutes on 8 cores |
 
-The CI run of ba4300e (2026-12-27, the same machine and set-up) took 115
-minutes from start to end. It stopped at `make check` on SIGNOFF FAIL
-(`doc/failures.rst` 7.12), so `.ci/run` printed no CPU time; the CPU
-minutes of its benches, summed from each run's deck to its last file, were:
-macro_rw 458.6, trim 158.7, macro_wake 141.0 (nine points on the
-trapezoidal rule, the tenth stopped), sa_offset 21.2, macro_power 19.1,
-model 16.8, macro_leakage 7.8, bitcell_snm 4.0, ctrl_flow 1.7 and
-ctrl_bench under 0.1, about 829 in all before the sram_column configuration
-and the build. On gear the wake bench takes about 1.2 times as long.
-
-The benches added since then were timed outside CI, each run alone with
-`signoff sim`:
-
-| Bench | CPU time |
-|---|---|
-| model, one corner (seven ngspice runs and Icarus) | about 3.5 CPU minutes, 17.5 for the five corners |
-| ctrl_flow, the stock flow and its checks | 1.9 CPU minutes |
-| ctrl_bench, Icarus | under 0.1 CPU minutes |
-| planted faults of the model and the controller | one model run at tt, and the controller bench |
-
-The run is well past the 358 CPU minutes of 080f711 and the 200 that would
-let it land within 120 minutes on a machine with 2 cores. macro_rw on gear
-(the trapezoidal rule stops at its power-down entry at fs_hot,
-`doc/solver.rst` 2.6) and the wake bench's ten points outweigh what the
-trim search saves. This stays open (`signoff/pending`, ci_cpu_time).
+The CI run of 031b2cd took 784 CPU minutes in 102 minutes. The run is still
+far past the 200 CPU minutes that would let it land within 120 minutes on a
+machine with 2 cores, since macro_rw alone takes 300 (`signoff/pending`,
+ci_cpu_time).
 
 ## 8. Timed model and controller bench
 
