@@ -352,4 +352,5 @@ Every binding row of the specification is met except the ones listed in
 time of CI. The stretch leakage of 300 nA is missed. The macro's benches
 simulate Yosys's netlist of the controller, not the stock flow's routed
 netlist, whose clock tree drew the controller rail under 95% of vdd in the
-whole-macro bench at ff, 1.32 V, 85 C (outside CI).
+whole-macro bench at ff, 1.32 V, 85 C (outside CI). A tree of smaller
+buffers held the rail at 95.19% there and is yet to be signed off.

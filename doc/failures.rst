@@ -722,6 +722,8 @@ timing, not simulation) and 7.10 to 7.11 from the drawn leaf schematics.
    where Yosys's netlist gives 95.627% on the same deck. The eight
    sg13g2_buf_4 of the clock tree and the four reset buffers sit on vvc and
    switch at every clock edge. The reset row margin fell from 571.5 ps to
-   314.2 ps and held. No fix has been run yet: a clock tree of smaller
-   buffers, or more header units and decoupling on vvc, would each need the
-   ff_hot run again. The macro's benches stay on Yosys's netlist.
+   314.2 ps and held. A clock tree of sg13g2_buf_2 (``-buf_list
+   sg13g2_buf_2`` in CTS_ARGS, tried in a copy of the project) gave 95.19%
+   at ff_hot with every read right, wake 19.339 ns at ss_cold, and the
+   flow's rows met (slack 0.194 ns and 0.235 ns). That fix has not been
+   through a whole CI run, so the macro's benches stay on Yosys's netlist.

@@ -170,22 +170,28 @@ signoff/sram16x16.toml BENCH --corner C [--at temp=T]`, idle transistors
 left out as in `doc/solver.rst` 2.10), at the points where the rows that it
 moves have the least margin:
 
-| Bench, point | Yosys's netlist | Routed netlist |
-|---|---|---|
-| model, tt: access (model, transistors) | 1.798 ns, 1.848 ns (outside CI) | 1.935 ns, 1.985 ns |
-| trim, ss_cold at 85 C: access, split at code 2 | 3.015 ns, 115.3 mV (CI of 031b2cd) | 3.229 ns, 115.5 mV |
-| macro_wake, ss_cold at 85 C: release, wake | 5.464 ns, 19.235 ns | 5.193 ns, 19.417 ns |
-| macro_wake, fs_hot at -40 C: release, wake | 4.079 ns, 18.556 ns | 3.863 ns, 18.697 ns |
-| macro_rw, ff_hot: vvc and vvp droop | 95.627%, 95.157% | 94.89%, 95.156% |
-| macro_rw, ff_hot: reset row margin | 571.5 ps | 314.2 ps |
-| macro_rw, ff_hot: CPU time beside three to six other runs | 56.7 minutes | 66.5 minutes |
+| Bench, point | Yosys's netlist | Routed, stock clock tree (sg13g2_buf_4) | Routed, clock tree of sg13g2_buf_2 |
+|---|---|---|---|
+| model, tt: access (model, transistors) | 1.798 ns, 1.848 ns (outside CI) | 1.935 ns, 1.985 ns | not run |
+| trim, ss_cold at 85 C: access, split at code 2 | 3.015 ns, 115.3 mV (CI of 031b2cd) | 3.229 ns, 115.5 mV | 3.220 ns, 115.3 mV |
+| macro_wake, ss_cold at 85 C: release, wake | 5.464 ns, 19.235 ns | 5.193 ns, 19.417 ns | 5.190 ns, 19.409 ns |
+| macro_wake, fs_hot at -40 C: release, wake | 4.079 ns, 18.556 ns | 3.863 ns, 18.697 ns | not run |
+| macro_rw, ss_cold: wake, precharge after wordline, reset row margin | 19.162 ns, 105.72 ps, 871.2 ps | not run | 19.339 ns, 105.87 ps, 380.3 ps |
+| macro_rw, ff_hot: vvc and vvp droop | 95.627%, 95.157% | 94.89%, 95.156% | 95.19%, 95.159% |
+| macro_rw, ff_hot: row margin, reset row margin | 316.8 ps, 571.5 ps | 313.1 ps, 314.2 ps | 311.3 ps, 314.0 ps |
+| macro_rw, ff_hot: CPU time beside three to six other runs | 56.7 minutes | 66.5 minutes | 57.8 minutes |
+| ctrl_flow: violations, slack slow and fast | 0, 0.183 ns, 0.241 ns | the same | 0, 0.194 ns, 0.235 ns |
 
 The clock tree makes the strobes about 0.14 ns later at tt and 0.21 ns at
 the slow corner, and the release comes earlier because rst_data_n reaches
-its 20 flip-flops through four buffers. The clock-tree buffers switch on the
-controller rail, which then falls below the 95% of vvc_droop at ff_hot
-(`doc/failures.rst` 7.13), so the routed netlist stays out of the macro
-until the tree or the rail is changed and that run is made again.
+its 20 flip-flops through four buffers. The stock tree's sg13g2_buf_4
+switch on the controller rail, which then falls below the 95% of vvc_droop
+at ff_hot (`doc/failures.rst` 7.13). A tree built of sg13g2_buf_2 (`-buf_list
+sg13g2_buf_2` added to CTS_ARGS in `flow/config.mk`, tried in a copy) holds
+the rail at 95.19% with every read right, and the flow still meets its
+rows. Every run of that column was made once, outside CI, so the macro's
+benches stay on Yosys's netlist until the smaller tree and the routed
+netlist go in together with a whole CI run.
 
 ## 3. Pins
 
