@@ -180,7 +180,7 @@ moves have the least margin:
 | macro_rw, ff_hot: vvc and vvp droop | 95.627%, 95.157% | 94.89%, 95.156% | 95.19%, 95.159% |
 | macro_rw, ff_hot: row margin, reset row margin | 316.8 ps, 571.5 ps | 313.1 ps, 314.2 ps | 311.3 ps, 314.0 ps |
 | macro_rw, ff_hot: CPU time beside three to six other runs | 56.7 minutes | 66.5 minutes | 57.8 minutes |
-| ctrl_flow: violations, slack slow and fast | 0, 0.183 ns, 0.241 ns | the same | 0, 0.194 ns, 0.235 ns |
+| ctrl_flow: violations, slack slow and fast | not the flow's netlist | 0, 0.183 ns, 0.241 ns (CI of 2242de3) | 0, 0.194 ns, 0.235 ns |
 
 The clock tree makes the strobes about 0.14 ns later at tt and 0.21 ns at
 the slow corner, and the release comes earlier because rst_data_n reaches
