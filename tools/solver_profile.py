@@ -49,11 +49,11 @@ def profiles(folder, benches):
     """[(bench, point, deck, statistics)] of every deck log that printed its statistics."""
     rows = []
     for bench in benches:
-        logs = sorted(path for path in (folder / bench).glob("*/*.log")
-                      if "Transient iterations" in path.read_text(errors="replace"))
-        if not logs:
+        logs = [(path, path.read_text(errors="replace")) for path in sorted((folder / bench).glob("*/*.log"))]
+        decks = [(path, text) for path, text in logs if FIELDS["iterations"] in text]
+        if not decks:
             raise ProfileError(f"no deck of {bench} under {folder} printed its statistics")
-        rows += [(bench, path.parent.name, path.stem, statistics(path.read_text(), path)) for path in logs]
+        rows += [(bench, path.parent.name, path.stem, statistics(text, path)) for path, text in decks]
     return rows
 
 

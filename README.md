@@ -166,9 +166,10 @@ in Yosys's order and fails where the two netlists differ in ports. Two runs
 of the flow on the same sources gave the same netlist and DEF.
 
 The routed netlist was tried in the macro outside CI (`signoff sim
-signoff/sram16x16.toml BENCH --corner C [--at temp=T]`, idle transistors
-left out as in `doc/solver.rst` 2.10), at the points where the rows that it
-moves have the least margin:
+signoff/sram16x16.toml BENCH --corner C [--at temp=T]`, transistors, the
+extracted column in the schematic of the rest, the model's figures marked
+as such, idle transistors left out as in `doc/solver.rst` 2.10), at the
+points where the rows that it moves have the least margin:
 
 | Bench, point | Yosys's netlist | Routed, stock clock tree (sg13g2_buf_4) | Routed, clock tree of sg13g2_buf_2 |
 |---|---|---|---|
