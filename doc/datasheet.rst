@@ -245,7 +245,7 @@ Over all the points of the trim bench the slowest access is 3.015 ns (ss,
 1.08 V, 85 C). The sense amplifier's input offset before trim is -27.4 mV
 to 28.2 mV (mean and 3 sigma of 50 fixed-seed samples at tt, extracted
 column). The least read SNM over 100 fixed-seed mismatch samples at tt is
-165.4 mV (schematic).
+182.7 mV (schematic, CI run of commit 2242de3).
 
 .. image:: read_ss_85.png
 
