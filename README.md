@@ -366,7 +366,7 @@ The datasheet's curves (`doc/datasheet.rst`) from a whole sign-off run in
 
 ## 7. Run records
 
-The records below come from the CI run of commit 2242de3 on 2026-12-27
+The records below come from the CI run of commit 7a975b9 on 2026-12-27
 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it,
 nothing else running on the machine), on a machine with 8 cores, and the
 device count from `make count` on the same netlists. The macro and trim
@@ -381,23 +381,23 @@ it waited for). `doc/solver.rst` section 3 gives the profile of each bench.
 |---|---|
 | Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
 | Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw, five runs on gear | 300.0 CPU minutes, 56.8 to 63.4 a run |
-| macro_wake, ten points on gear | 128.9 CPU minutes, 11.9 to 14.9 a point |
-| trim, 26 decks at 19 points | 109.1 CPU minutes |
-| macro_power at tt | 12.2 CPU minutes |
+| macro_rw, five runs on gear | 270.0 CPU minutes, 50.2 to 58.4 a run |
+| macro_wake, ten points on gear | 118.9 CPU minutes, 10.7 to 12.6 a point |
+| trim, 26 decks at 19 points | 101.4 CPU minutes |
+| macro_power at tt | 11.0 CPU minutes |
 | macro_leakage at ff_hot | 4.3 CPU minutes |
-| model, five corners (seven ngspice runs and Icarus each) | 12.5 minutes from first to last file |
-| sa_offset on the extracted column, 50 samples, in sram16x16 | 11.9 minutes from first to last file (237 s for the spec check of sram_column, the same samples) |
-| bitcell_snm, 110 runs | 2.3 minutes from first to last file |
-| ctrl_flow, the stock flow and its checks | 1.2 CPU minutes (the script's own count) |
+| model, five corners (seven ngspice runs and Icarus each) | 3.9 minutes from first to last file |
+| sa_offset on the extracted column, 50 samples, in sram16x16 | 5.1 minutes from first to last file (209 s for the spec check of sram_column, the same samples) |
+| bitcell_snm, 110 runs | 2.2 minutes from first to last file |
+| ctrl_flow, the stock flow and its checks | 0.9 CPU minutes (the script's own count) |
 | ctrl_bench, Icarus | under 0.1 minutes |
-| planted faults of sram16x16 (three) and sram_column (one) | 170 s and 4 s |
-| Whole CI run | 591.5 CPU minutes (589.7 user, 1.8 system) in 81 minutes on 8 cores |
+| planted faults of sram16x16 (three) and sram_column (one) | 116 s and 5 s |
+| Whole CI run | 535.6 CPU minutes (534.1 user, 1.4 system) in 72 minutes on 8 cores |
 
-The CI run of 031b2cd took 784 CPU minutes in 102 minutes. The run is still
-far past the 200 CPU minutes that would let it land within 120 minutes on a
-machine with 2 cores, since macro_rw alone takes 300 (`signoff/pending`,
-ci_cpu_time).
+The CI run of 2242de3, with the same benches, took 591.5 CPU minutes in 81
+minutes, and that of 031b2cd 784 in 102. The run is still far past the 200
+CPU minutes that would let it land within 120 minutes on a machine with 2
+cores, since macro_rw alone takes 270 (`signoff/pending`, ci_cpu_time).
 
 ## 8. Timed model and controller bench
 
