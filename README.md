@@ -366,7 +366,7 @@ The datasheet's curves (`doc/datasheet.rst`) from a whole sign-off run in
 
 ## 7. Run records
 
-The records below come from the CI run of commit 7a975b9 on 2026-12-27
+The records below come from the CI run of commit 84f81ac on 2026-12-28
 (`.ci/run` on a clean clone with an empty HOME and `../shared` beside it,
 nothing else running on the machine), on a machine with 8 cores, and the
 device count from `make count` on the same netlists. The macro and trim
@@ -381,23 +381,23 @@ it waited for). `doc/solver.rst` section 3 gives the profile of each bench.
 |---|---|
 | Transistors in the whole macro, controller cells and the schematic column included (`make count`) | 3944 |
 | Estimated wire loads (cparasitic) in the macro's netlists | 28 |
-| macro_rw, five runs on gear | 270.0 CPU minutes, 50.2 to 58.4 a run |
-| macro_wake, ten points on gear | 118.9 CPU minutes, 10.7 to 12.6 a point |
-| trim, 26 decks at 19 points | 101.4 CPU minutes |
-| macro_power at tt | 11.0 CPU minutes |
-| macro_leakage at ff_hot | 4.3 CPU minutes |
-| model, five corners (seven ngspice runs and Icarus each) | 3.9 minutes from first to last file |
-| sa_offset on the extracted column, 50 samples, in sram16x16 | 5.1 minutes from first to last file (209 s for the spec check of sram_column, the same samples) |
-| bitcell_snm, 110 runs | 2.2 minutes from first to last file |
-| ctrl_flow, the stock flow and its checks | 0.9 CPU minutes (the script's own count) |
+| macro_rw, five runs on gear | 245.9 CPU minutes, 45.9 to 53.2 a run |
+| macro_wake, ten points on gear | 116.8 CPU minutes, 10.5 to 12.5 a point |
+| trim, 26 decks at 19 points | 92.3 CPU minutes |
+| macro_power at tt | 9.6 CPU minutes |
+| macro_leakage at ff_hot | 3.3 CPU minutes |
+| model, five corners (seven ngspice runs and Icarus each) | 3.4 minutes from first to last file |
+| sa_offset on the extracted column, 50 samples, in sram16x16 | 5.2 minutes from first to last file (172 s for the spec check of sram_column, the same samples) |
+| bitcell_snm, 110 runs | 2.0 minutes from first to last file |
+| ctrl_flow, the stock flow and its checks | 0.8 CPU minutes (the script's own count) |
 | ctrl_bench, Icarus | under 0.1 minutes |
-| planted faults of sram16x16 (three) and sram_column (one) | 116 s and 5 s |
-| Whole CI run | 535.6 CPU minutes (534.1 user, 1.4 system) in 72 minutes on 8 cores |
+| planted faults of sram16x16 (three) and sram_column (one) | 129 s and 4 s |
+| Whole CI run | 495.9 CPU minutes (494.6 user, 1.3 system) in 67 minutes on 8 cores |
 
-The CI run of 2242de3, with the same benches, took 591.5 CPU minutes in 81
-minutes, and that of 031b2cd 784 in 102. The run is still far past the 200
-CPU minutes that would let it land within 120 minutes on a machine with 2
-cores, since macro_rw alone takes 270 (`signoff/pending`, ci_cpu_time).
+The CI runs of 7a975b9 and 2242de3, with the same benches, took 535.6 CPU
+minutes in 72 minutes and 591.5 in 81, and that of 031b2cd 784 in 102. The run is still far past the 200 CPU
+minutes that would let it land within 120 minutes on a machine with 2 cores,
+since macro_rw alone takes 246 (`signoff/pending`, ci_cpu_time).
 
 ## 8. Timed model and controller bench
 
